@@ -1,0 +1,187 @@
+#!/usr/bin/env python3
+"""Whole-circuit modulator bench"""
+
+import os
+import subprocess
+import time
+
+import numpy as np
+
+from trimming import ROOT, Conditions, LoadedResonator, bits, search
+from kaybandpass import raw, spectrum
+
+FS_HZ = 42.8e6
+PERIOD_S = 1 / FS_HZ
+EDGE_S = 200e-12
+RECORD = 512
+TONE_BIN = 129
+F_TONE_HZ = TONE_BIN * FS_HZ / RECORD
+F0_HZ = 10.7e6
+BAND_HZ = 2e6
+SETTLE_CLOCKS = 64
+CLOCKS_IN_POWER_DOWN = 3
+FIRST_EDGE_S = 5e-9
+
+# -3 dBFS at the bit stream is 90 mV peak differential at the input
+AMPLITUDE_V = 0.090 / 2
+INPUT_COMMON_MODE_V = 1.0
+
+
+def rising_edge(index):
+    """50% point of rising CLK edge index, counted from the first edge of the run."""
+    return FIRST_EDGE_S + EDGE_S / 2 + index * PERIOD_S
+
+
+def falling_edge(index):
+    return FIRST_EDGE_S + PERIOD_S / 2 + EDGE_S / 2 + index * PERIOD_S
+
+
+# PD falls at the falling edge after the last blocked clock, so clock n is edge index n + 2
+RELEASE_S = falling_edge(CLOCKS_IN_POWER_DOWN - 1)
+LAST_CLOCK = SETTLE_CLOCKS + RECORD
+
+
+def clock_edge(n):
+    return rising_edge(CLOCKS_IN_POWER_DOWN - 1 + n)
+
+
+STOP_S = clock_edge(LAST_CLOCK + 1) + 2e-9
+
+
+def deck(conditions, ftrim, qtrim):
+    vddd = conditions.vddd
+    levels = [f"Vftrim{bit} FTRIM{bit} 0 {value * vddd}" for bit, value in enumerate(bits(ftrim, 6))]
+    levels += [f"Vqtrim{bit} QTRIM{bit} 0 {value * vddd}" for bit, value in enumerate(bits(qtrim, 4))]
+    return "\n".join([
+        "* kaybandpass whole circuit",
+        f'.include "{conditions.header}"',
+        f'.include "{conditions.netlist}"',
+        f'.include "{ROOT}/cells/kaybandpass.spice"',
+        "",
+        "* supplies, 1 ohm source resistance",
+        "Vdda vdda_source 0 {vdd}",
+        "Rdda vdda_source VDDA 1",
+        "Vddd vddd_source 0 {vddd}",
+        "Rddd vddd_source VDDD 1",
+        "Vreceiver RECEIVER 0 {vddd}",
+        "",
+        "* reference current through a kit PMOS mirror from VDDA",
+        "Vreference reference_supply 0 {vdd}",
+        "Ireference reference_gate 0 10u",
+        "Xmirror_in reference_gate reference_gate reference_supply reference_supply sky130_fd_pr__pfet_01v8"
+        " w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+        "Xmirror_out IBIAS reference_gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+        "",
+        "* clock through 50 ohm, power-down released at a falling edge",
+        f"Vclock clock_source 0 pulse(0 {{vddd}} {FIRST_EDGE_S} {EDGE_S} {EDGE_S} {PERIOD_S / 2 - EDGE_S} {PERIOD_S})",
+        "Rclock clock_source CLK 50",
+        f"Vpd pd_source 0 pwl(0 {{vddd}} {RELEASE_S - EDGE_S / 2} {{vddd}} {RELEASE_S + EDGE_S / 2} 0)",
+        "Rpd pd_source PD 50",
+        "",
+        "* input tone, 200 ohm a side",
+        f"Vinp vinp_source 0 sin({INPUT_COMMON_MODE_V} {AMPLITUDE_V} {F_TONE_HZ} 0 0 0)",
+        f"Vinn vinn_source 0 sin({INPUT_COMMON_MODE_V} {-AMPLITUDE_V} {F_TONE_HZ} 0 0 0)",
+        "Rinp vinp_source VINP 200",
+        "Rinn vinn_source VINN 200",
+        "",
+        "* trim codes",
+        *levels,
+        "",
+        "* macro, DOUT loaded by 50 fF and a kit flip-flop",
+        "Xdut VDDA VDDD 0 VINP VINN IBIAS CLK PD FTRIM0 FTRIM1 FTRIM2 FTRIM3 FTRIM4 FTRIM5"
+        " QTRIM0 QTRIM1 QTRIM2 QTRIM3 DOUT VALID kaybandpass",
+        "Cdout DOUT 0 50f",
+        "Xreceiver CLK DOUT 0 0 RECEIVER RECEIVER received sky130_fd_sc_hd__dfxtp_1",
+        "Cvalid VALID 0 50f",
+        "",
+        ".save v(CLK) v(DOUT) v(VALID) v(xdut.SHORT) i(Vdda) i(Vddd)",
+        f".tran 0.1n {STOP_S:.6e} 0 0.1n",
+        ".control",
+        "run",
+        "write modulator.raw",
+        ".endc",
+        ".end",
+    ])
+
+
+def crossings(time_s, signal, level, rising):
+    above = signal > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time_s[index] + fraction * (time_s[index + 1] - time_s[index])
+
+
+def clock_of(event_s, edges_s):
+    """Clock number of an event: the count of rising edges after PD fell and before the event."""
+    return int(np.count_nonzero((edges_s > RELEASE_S) & (edges_s <= event_s)))
+
+
+def main():
+    conditions = Conditions()
+    folder = conditions.folder
+
+    # Trim the resonator at this corner
+    resonator = LoadedResonator(conditions)
+    result = search(resonator)
+
+    # Run the whole circuit
+    deck_path = folder / "modulator.sp"
+    deck_path.write_text(deck(conditions, result.ftrim, result.qtrim) + "\n")
+    print(f"whole circuit at {conditions}: {LAST_CLOCK} clocks after power-down, tone {F_TONE_HZ / 1e6:.4f} MHz",
+          flush=True)
+    start = time.process_time()
+    wall = time.time()
+    with open(folder / "modulator.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    spent = time.time() - wall
+    text = (folder / "modulator.log").read_text(errors="replace")
+    if done.returncode != 0 or "simulation(s) aborted" in text or "Error" in text:
+        raise SystemExit(f"whole-circuit run failed, see {folder / 'modulator.log'}")
+    print(f"transient took {spent:.0f} s", flush=True)
+
+    # Read the waveforms
+    data = raw.read_vectors(folder / "modulator.raw", ["time", "v(clk)", "v(dout)", "v(valid)", "v(xdut.short)",
+                                                       "i(vdda)", "i(vddd)"])
+    time_s = np.real(data["time"])
+    half = conditions.vddd / 2
+    edges = crossings(time_s, np.real(data["v(clk)"]), half, rising=True)
+
+    # Wake-up events
+    short_falls = crossings(time_s, np.real(data["v(xdut.short)"]), half, rising=False)
+    valid_rises = crossings(time_s, np.real(data["v(valid)"]), half, rising=True)
+    short_falls = short_falls[short_falls > RELEASE_S]
+    valid_rises = valid_rises[valid_rises > RELEASE_S]
+    if short_falls.size == 0 or valid_rises.size == 0:
+        raise SystemExit("SHORT never fell or VALID never rose after power-down")
+    release_clock = clock_of(short_falls[0], edges)
+    valid_clock = clock_of(valid_rises[0], edges)
+
+    # Sample DOUT half a clock after each rising edge
+    clocks = np.arange(SETTLE_CLOCKS + 1, LAST_CLOCK + 1)
+    sample_s = np.array([clock_edge(n) for n in clocks]) + PERIOD_S / 2
+    dout = np.interp(sample_s, time_s, np.real(data["v(dout)"]))
+    stream = np.where(dout > half, 1.0, -1.0)
+    np.savetxt(folder / "bits.txt", stream, fmt="%d")
+
+    measured = spectrum.sndr(stream, FS_HZ, F_TONE_HZ, F0_HZ, BAND_HZ)
+    tone = spectrum.fit_tone(stream, FS_HZ, F_TONE_HZ)
+
+    # Average supply current over the record
+    window = (time_s >= clock_edge(SETTLE_CLOCKS + 1)) & (time_s <= clock_edge(LAST_CLOCK + 1))
+    current = -(np.real(data["i(vdda)"]) + np.real(data["i(vddd)"]))
+    average_a = np.trapz(current[window], time_s[window]) / (time_s[window][-1] - time_s[window][0])
+
+    print(f"sndr_2mhz_db = {measured.sndr_db:.3f}")
+    print(f"tone_dbfs = {tone.dbfs:.3f}")
+    print(f"release_clock = {release_clock}")
+    print(f"valid_clock = {valid_clock}")
+    print(f"idd_ma = {abs(average_a) * 1e3:.4f}")
+    print(f"ftrim = {result.ftrim}")
+    print(f"qtrim = {result.qtrim}")
+    print(f"transient_s = {spent:.0f}")
+
+
+if __name__ == "__main__":
+    os.chdir(ROOT)
+    main()

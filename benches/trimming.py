@@ -1,0 +1,144 @@
+"""Loaded resonator under ngspice"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from kaybandpass import resonance, trim  # noqa: E402
+from kaybandpass.ngspice import NgSpice  # noqa: E402
+
+F0_HZ = 10.7e6
+SUPPLY_RANGE_V = (1.71, 1.89)
+FTRIM_BITS = 6
+QTRIM_BITS = 4
+
+# ac sweeps: a coarse one finds the peak, a fine one of +/- 3% resolves Q up to a few hundred
+COARSE_SWEEP = "ac lin 301 4e6 24e6"
+FINE_POINTS = 241
+FINE_SPAN = 0.03
+FINE_SPAN_Q = 10
+FINE_SWEEPS = 5
+
+# ringing: trapezoidal integration adds no numerical damping, so the decay is the circuit's
+RINGING_RUN = "tran 0.25n 4.1u 0 0.25n"
+RINGING_FROM_S = 0.4e-6
+
+
+class Conditions:
+    """The corner that signoff hands a command bench."""
+
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+                   if not os.environ.get(name)]
+        if missing:
+            raise SystemExit(f"not run by signoff: {', '.join(missing)} unset")
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.vddd = float(os.environ.get("SIGNOFF_VDDD", self.vdd))
+        self.corner = os.environ.get("SIGNOFF_CORNER", "")
+        self.temp = os.environ.get("SIGNOFF_TEMP", "")
+
+    def __str__(self):
+        return f"{self.corner} {self.vdd:g} V {self.temp} C"
+
+
+def bits(code, count):
+    return [(code >> bit) & 1 for bit in range(count)]
+
+
+class LoadedResonator:
+    """The resonator with the DAC outputs and comparator input on its nodes, one ngspice session."""
+
+    def __init__(self, conditions):
+        self.conditions = conditions
+        self.ng = NgSpice()
+        deck = [
+            "* loaded resonator",
+            f'.include "{conditions.header}"',
+            f'.include "{conditions.netlist}"',
+            f'.include "{ROOT}/cells/resonator.spice"',
+            f'.include "{ROOT}/benches/loaded_resonator.spice"',
+            ".end",
+        ]
+        self.ng.load(deck)
+        self.supply = conditions.vdd
+        self.codes = (0, 0)
+        self.evaluations = 0
+
+    def set_supply(self, volts):
+        self.supply = volts
+        self.ng.command(f"alter vdda = {volts}")
+        self.ng.command(f"alter vddd = {volts}")
+        self.ng.command(f"alter vq = {volts}")
+        self.set_codes(*self.codes)
+
+    def set_codes(self, ftrim, qtrim):
+        self.codes = (ftrim, qtrim)
+        for bit, value in enumerate(bits(ftrim, FTRIM_BITS)):
+            self.ng.command(f"alter vftrim{bit} = {value * self.supply}")
+        for bit, value in enumerate(bits(qtrim, QTRIM_BITS)):
+            self.ng.command(f"alter vqtrim{bit} = {value * self.supply}")
+
+    def _node_b(self, analysis):
+        self.ng.command("destroy all")
+        self.ng.command("save bp bn")
+        self.ng.run(analysis)
+        return self.ng.vector("bp") - self.ng.vector("bn")
+
+    def ac(self):
+        """f0 and Q of node B: a coarse sweep, then fine ones narrowed until the peak is resolved."""
+        self.evaluations += 1
+        coarse = self._node_b(COARSE_SWEEP)
+        frequency = np.real(self.ng.vector("frequency"))
+        peak = frequency[int(np.argmax(np.abs(coarse)))]
+        span = FINE_SPAN
+        for _ in range(FINE_SWEEPS):
+            fine = self._node_b(f"ac lin {FINE_POINTS} {peak * (1 - span):.9g} {peak * (1 + span):.9g}")
+            frequency = np.real(self.ng.vector("frequency"))
+            peak = frequency[int(np.argmax(np.abs(fine)))]
+            try:
+                found = resonance.fit_bandpass(frequency, fine)
+            except resonance.ResonanceError as error:
+                if "near the peak" not in str(error) and "edge of the sweep" not in str(error):
+                    raise
+                span /= 8
+                continue
+            if abs(found.q) * span <= 2 * FINE_SPAN_Q:
+                return found
+            span = FINE_SPAN_Q / abs(found.q)
+            peak = found.f0_hz
+        raise resonance.ResonanceError(f"peak not resolved after {FINE_SWEEPS} sweeps")
+
+    def ringing(self):
+        """f0 and Q of node B from the free ringing after the input pulse."""
+        signal = self._node_b(RINGING_RUN)
+        time = np.real(self.ng.vector("time"))
+        keep = time >= RINGING_FROM_S
+        return resonance.ringing(time[keep], signal[keep])
+
+    def measure(self, ftrim, qtrim):
+        self.set_codes(ftrim, qtrim)
+        try:
+            found = self.ac()
+        except resonance.ResonanceError as error:
+            print(f"  FTRIM={ftrim:2d} QTRIM={qtrim:2d}: no resonance ({error})", flush=True)
+            return None, None
+        print(f"  FTRIM={ftrim:2d} QTRIM={qtrim:2d}: f0 {found.f0_hz / 1e6:.4f} MHz, Q {found.q:.1f}", flush=True)
+        return found.f0_hz, found.q
+
+
+def search(resonator):
+    """Run the trim search at the present supply and return its result."""
+    print(f"trim search at {resonator.conditions}", flush=True)
+    result = trim.search(resonator.measure)
+    print(f"chosen FTRIM={result.ftrim} QTRIM={result.qtrim} after {result.rounds} rounds, "
+          f"{result.measurements} points", flush=True)
+    resonator.set_codes(result.ftrim, result.qtrim)
+    return result

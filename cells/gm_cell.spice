@@ -1,0 +1,42 @@
+* Gm cell
+.subckt gm_cell VDDA VSS PDB INP INN OUTP OUTN CMP CMN VBN VBPC VCM
+
+* input pair
+XM1 OUTN INP S1 VSS sky130_fd_pr__nfet_01v8_lvt w=144 l=1.2 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ lvt and wide so the source clears the tail at the node trough, length sets a small phase lag that holds native Q
+XM2 OUTP INN S2 VSS sky130_fd_pr__nfet_01v8_lvt w=144 l=1.2 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ matched to XM1
+
+* degeneration
+XR1 S1 S2 VSS sky130_fd_pr__res_high_po_0p69 l=68 $ with the 2/gm share gives Gm = 100 uS
+XR2 S1 S2 VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR1
+XR3 S1 S2 VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR1
+XR4 S1 S2 VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR1
+
+* split tails
+XM3 S1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 100 uA, ten bias units
+XM4 S2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 100 uA, ten bias units
+
+* cascoded loads
+XM5 DP CMFB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ lvt keeps the CMFB node high, 100 uA at five times its diode
+XM6 DN CMFB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matched to XM5
+XM7 OUTP VBPC DP VDDA sky130_fd_pr__pfet_01v8 w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ long cascode at the unit W/L, for output resistance
+XM8 OUTN VBPC DN VDDA sky130_fd_pr__pfet_01v8 w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ long cascode at the unit W/L, for output resistance
+
+* common-mode sense, one degenerated pair a side
+XM9 VDDA CMP C1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ senses through the gate only
+XM10 CMFB VCM C2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference side feeds the load diode
+XR5 C1 C2 VSS sky130_fd_pr__res_high_po_0p35 l=28 $ sets about 0.3 mS of common-mode transconductance
+XM11 C1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one bias unit
+XM12 C2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one bias unit
+XM13 VDDA CMN C3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ senses through the gate only
+XM14 CMFB VCM C4 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference side feeds the load diode
+XR6 C3 C4 VSS sky130_fd_pr__res_high_po_0p35 l=28 $ as XR5
+XM15 C3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one bias unit
+XM16 C4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one bias unit
+
+* load diode
+XM17 DD CMFB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA, one fifth of a load
+XM18 CMFB VBPC DD VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode gives the diode the load drain voltage
+
+* power-down
+XM19 CMFB PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the loads off
+.ends gm_cell

@@ -1,0 +1,69 @@
+* Q cell
+.subckt q_cell VDDA VSS INP INN OUTP OUTN QTRIM0 QTRIM1 QTRIM2 QTRIM3 VBN VBP VBPC
+
+* cross-coupled pair, folded
+XM1 XP INN S1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate on the opposite node gives the negative conductance
+XM2 XN INP S2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XM1
+
+* degeneration, 14 times the Gm-cell resistor
+XR1 S1 R1 VSS sky130_fd_pr__res_high_po_0p69 l=68 $ Gm-cell unit, full scale Gm/14
+XR2 S1 R1 VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR1
+XR3 R1 R2 VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR1
+XR4 R1 R2 VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR1
+XR5 R2 R3 VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR1
+XR6 R2 R3 VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR1
+XR7 R3 R4 VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR1
+XR8 R3 R4 VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR1
+XR9 R4 R5 VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR1
+XR10 R4 R5 VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR1
+XR11 R5 R6 VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR1
+XR12 R5 R6 VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR1
+XR13 R6 S2 VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR1
+XR14 R6 S2 VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR1
+
+* constant tails
+XM3 S1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 7.5 uA, three quarters of a bias unit
+XM4 S2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 7.5 uA, three quarters of a bias unit
+
+* folding sources
+XM5 XP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 15 uA, twice the pair side
+XM6 XN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 15 uA, twice the pair side
+
+* code inverters
+XM7 QB0 QTRIM0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM8 QB0 QTRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM9 QB1 QTRIM1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM10 QB1 QTRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM11 QB2 QTRIM2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM12 QB2 QTRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM13 QB3 QTRIM3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM14 QB3 QTRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* divider, OUTP side
+XM20 G0P VBPC XP VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 of 15 cascode units
+XM21 OUTP QB0 G0P VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt stays on at the node peak
+XM22 VSS QTRIM0 G0P VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy load on VSS
+XM23 G1P VBPC XP VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 of 15 cascode units
+XM24 OUTP QB1 G1P VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt stays on at the node peak
+XM25 VSS QTRIM1 G1P VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy load on VSS
+XM26 G2P VBPC XP VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 4 of 15 cascode units
+XM27 OUTP QB2 G2P VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt stays on at the node peak
+XM28 VSS QTRIM2 G2P VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy load on VSS
+XM29 G3P VBPC XP VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 15 cascode units
+XM30 OUTP QB3 G3P VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt stays on at the node peak
+XM31 VSS QTRIM3 G3P VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy load on VSS
+
+* divider, OUTN side
+XM32 G0N VBPC XN VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 of 15 cascode units
+XM33 OUTN QB0 G0N VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt stays on at the node peak
+XM34 VSS QTRIM0 G0N VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy load on VSS
+XM35 G1N VBPC XN VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 of 15 cascode units
+XM36 OUTN QB1 G1N VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt stays on at the node peak
+XM37 VSS QTRIM1 G1N VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy load on VSS
+XM38 G2N VBPC XN VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 4 of 15 cascode units
+XM39 OUTN QB2 G2N VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt stays on at the node peak
+XM40 VSS QTRIM2 G2N VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy load on VSS
+XM41 G3N VBPC XN VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 15 cascode units
+XM42 OUTN QB3 G3N VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt stays on at the node peak
+XM43 VSS QTRIM3 G3N VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy load on VSS
+.ends q_cell

@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan of kaybandpass was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through the plan by hand and with small behavioural loops, and
+reported only faults they could show. The table keeps each finding with the change it
+caused and the test or run that now covers it. A case from a second reading of the plan
+follows the same form (S1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - high
+     - A Q trim built as a 4-bit tail DAC in a lightly degenerated pair moves the node
+       conductance by 4 to 23 uS a step against 0.42 uS wanted, so code 1 already
+       puts the poles in the right half-plane.
+     - The Q cell is fixed and heavily degenerated (Gm/14). QTRIM steers k/15 of its
+       output through a cascoded binary divider, so one step is Gm/210 at every corner.
+     - trim bench: Q printed for every QTRIM code, qtrim_monotonic; rows q_trimmed, q_ringing
+   * - R2
+     - high
+     - With 100 uA cells the 0.46 V node peak is close to full steering, and the chord Gm
+       of the gyrator pair drops 4 to 6%, which costs the SNDR row its margin.
+     - Gyrator and input cells run at 200 uA. Chord Gm at the node peak must stay at
+       least 0.99 of small-signal.
+     - gm_sweep bench, row chord_gm (project row)
+   * - R3
+     - medium
+     - With the input weight equal to the node-A DAC weight, the signal transfer at f0 is
+       pi/4, so a 71 mV input reads -5.1 dBFS at the bit stream.
+     - dBFS is read at the bit stream. Full scale is 127 mV peak differential and
+       -3 dBFS is 90 mV.
+     - modulator bench, row tone_level (project row, -3 +/- 0.2 dBFS)
+   * - R4
+     - medium
+     - Two integrating common-mode loops on one node fight: a 4 to 5 mV reference offset
+       moves 25 to 48 uA between the cells, and breaking one loop hides the other.
+     - Each cell's common-mode feedback is a finite-gain transconductance (about 0.5 mS),
+       so loops on a node add like conductances. Each node's loop is broken at the node
+       with every cell attached.
+     - loops bench (row loop_stability), cm_offset bench (row cm_offset_shift)
+   * - R5
+     - medium
+     - With the usual subtracting DAC the loop has NTF poles at 1.41 and the nodes run
+       to the rails.
+     - DOUT = 1 when V(BP) > V(BN), and a DOUT = 1 symbol raises both node voltages in
+       the sense in which VINP - VINN drives node A.
+     - symbol bench: one DAC symbol gives node-B samples of +1, 0 and -1 unit (rows
+       symbol_first, symbol_third)
+   * - R6
+     - high
+     - The kit's MIM edge term and the resistor corners move Gm/C over a span of about
+       2.0, so a bank of 1.85 leaves f0 3.3% low at ss and 85 C and 3.4% high at ff and
+       -40 C.
+     - The FTRIM bank spans at least 2.05, and its worst step is 1.7% of f0.
+     - trim bench at every corner and at -40, 27 and 85 C (row f0_trimmed)
+   * - R7
+     - high
+     - The search set QTRIM and then moved FTRIM across a carry. Off units with 1 Mohm
+       paths changed the node loss, and Q went negative with no check after it.
+     - The search repeats both codes until neither changes, and ends with an ac check and a
+       ringing transient at the final pair. Off units leak only, and an on switch's RC
+       per unit is at most 20 ps.
+     - trim bench (rows f0_trimmed, q_trimmed, q_ringing)
+   * - R8
+     - medium
+     - Holding every TSPC node in power-down makes a static path of tens of uA at ff,
+       85 C and 1.89 V when the last decision was 0.
+     - The SR latch is reset in power-down, and only the TSPC node that floats with the
+       clock low is held, at the level that makes DOUT low.
+     - pd bench with both values of the last decision (row powerdown_current)
+   * - R9
+     - high
+     - Run one after another, the benches take about 90 minutes, and a fault aimed at
+       the modulator bench adds 45 more.
+     - signoff runs bench runs in parallel. No fault aims at the modulator bench, the
+       trim search uses ac runs and one ringing transient, and the comparator offset is
+       found by bisection.
+     - CI's own time, printed by .ci/run; bench times in the README
+   * - R10
+     - high
+     - The SNDR budget left out the trim residual and Gm compression. At Q = 60 and f0
+       1% low the model gives 44.5 dB.
+     - The budget starts from Q = 120 and f0 0.85% off, with 200 uA cells and a trimmed Q
+       target of 120 or more.
+     - row sndr on the model at ss (the model is not built yet)
+   * - R11
+     - medium
+     - A latch-based clock gate toggles in power-down, and a reference dumped to VSS keeps
+       drawing 10 uA.
+     - A static gate blocks CLK ahead of every clock node in power-down, and IBIAS is
+       opened. The pd bench sources IBIAS from VDDA through a kit PMOS mirror.
+     - pd bench (row powerdown_current); wakeup bench (row bias_settling)
+   * - R12
+     - low
+     - The sequencer's flip-flops leak 18 to 21 nA each at ff and 100 C, not 10 nA, and
+       the plan's event times were half a clock late.
+     - The budget uses the synthesised cell mix. Clock n comes (n - 1/2) T after PD falls
+       at a falling CLK edge.
+     - modulator bench (rows capacitor_release, valid_clock)
