@@ -2,11 +2,15 @@
 
 PYTHON ?= python3
 CONFIG := signoff/kaybandpass.toml
+TYPICAL_RUN := build/signoff/kaybandpass.sim.modulator/spec/modulator/tt
 export TMPDIR := /tmp
 
-.PHONY: all build sequencer test typical signoff check clean
+.PHONY: all setup build sequencer typical test signoff check clean
 
 all: build
+
+setup:
+	bash scripts/setup.sh
 
 build: sequencer
 
@@ -20,10 +24,10 @@ build/cells/sequencer.spice: build/sequencer/sequencer.v scripts/sequencer_spice
 	mkdir -p build/cells
 	$(PYTHON) scripts/sequencer_spice.py
 
-# whole circuit at the typical corner, with its spectrum plot
-typical: build
+# whole circuit at the typical corner, with its spectrum
+typical: setup build
 	signoff sim $(CONFIG) modulator --corner tt
-	$(PYTHON) scripts/plot_spectrum.py build/signoff/kaybandpass doc/spectrum_tt.png
+	$(PYTHON) scripts/plot_spectrum.py $(TYPICAL_RUN)/bits.txt doc/spectrum_tt.png
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -31,9 +35,17 @@ test:
 signoff: build
 	signoff run $(CONFIG)
 
-check: build test signoff
-	@echo "open items (signoff/pending):"
-	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+# everything that CI runs
+check: setup build test
+	@status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== open items (signoff/pending)"; \
+	grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -95,7 +95,7 @@ def deck(conditions, ftrim, qtrim):
         "Cvalid VALID 0 50f",
         "",
         ".save v(CLK) v(DOUT) v(VALID) v(xdut.SHORT) i(Vdda) i(Vddd)",
-        f".tran 0.1n {STOP_S:.6e} 0 0.1n",
+        f".tran 0.5n {STOP_S:.6e} 0 0.5n",
         ".control",
         "run",
         "write modulator.raw",
@@ -170,7 +170,7 @@ def main():
     # Average supply current over the record
     window = (time_s >= clock_edge(SETTLE_CLOCKS + 1)) & (time_s <= clock_edge(LAST_CLOCK + 1))
     current = -(np.real(data["i(vdda)"]) + np.real(data["i(vddd)"]))
-    average_a = np.trapz(current[window], time_s[window]) / (time_s[window][-1] - time_s[window][0])
+    average_a = np.trapezoid(current[window], time_s[window]) / (time_s[window][-1] - time_s[window][0])
 
     print(f"sndr_2mhz_db = {measured.sndr_db:.3f}")
     print(f"tone_dbfs = {tone.dbfs:.3f}")

@@ -38,6 +38,14 @@ Cdout0 DOUT0 0 50f
 Xreceiver1 CLK DOUT1 0 0 RECEIVER RECEIVER received1 sky130_fd_sc_hd__dfxtp_1
 Xreceiver0 CLK DOUT0 0 0 RECEIVER RECEIVER received0 sky130_fd_sc_hd__dfxtp_1
 
+* clock path and sequencer alone, for the budget lines
+Vclock_path clock_path_supply 0 {vddd}
+Vsequencer sequencer_supply 0 {vddd}
+Xclock_path clock_path_supply 0 CLK PD CLKC_PATH CLKD_PATH CLKS_PATH clkgen
+Xsequencer sequencer_supply 0 CLKS_PATH PD SHORT_ALONE VALID_ALONE sequencer
+Cwire_clkc CLKC_PATH 0 15f
+Cwire_clkd CLKD_PATH 0 15f
+
 * last decision held on the delay flip-flop's dynamic node
 .ic v(xdut1.xdelay.qi)=0 v(xdut0.xdelay.qi)={vddd}
 
@@ -53,4 +61,13 @@ let idd_ua_decision1 = abs(vdda1_a + vddd1_a) * 1e6
 let idd_ua_decision0 = abs(vdda0_a + vddd0_a) * 1e6
 let idd_ua = (idd_ua_decision1 gt idd_ua_decision0) * idd_ua_decision1 + (idd_ua_decision1 le idd_ua_decision0) * idd_ua_decision0
 print idd_ua_decision1 idd_ua_decision0 idd_ua
+
+* budget lines: analog with the reference, digital, clock path, sequencer
+meas tran clock_path_a avg i(vclock_path) from=1u to=2u
+meas tran sequencer_a avg i(vsequencer) from=1u to=2u
+let analog_ua = abs(vdda1_a) * 1e6
+let digital_ua = abs(vddd1_a) * 1e6
+let clock_path_ua = abs(clock_path_a) * 1e6
+let sequencer_ua = abs(sequencer_a) * 1e6
+print analog_ua digital_ua clock_path_ua sequencer_ua
 .endc
