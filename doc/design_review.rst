@@ -23,21 +23,22 @@ follows the same form (S1).
        puts the poles in the right half-plane.
      - The Q cell is fixed and heavily degenerated (Gm/14). QTRIM steers k/15 of its
        output through a cascoded binary divider, so one step is Gm/210 at every corner.
-     - trim bench: Q printed for every QTRIM code, qtrim_monotonic; rows q_trimmed, q_ringing
+     - trim bench, which prints Q at every QTRIM code (row qtrim_monotonic); rows q_trimmed,
+       q_ringing
    * - R2
      - high
      - With 100 uA cells the 0.46 V node peak is close to full steering, and the chord Gm
        of the gyrator pair drops 4 to 6%, which costs the SNDR row its margin.
      - Gyrator and input cells run at 200 uA. Chord Gm at the node peak must stay at
        least 0.99 of small-signal.
-     - gm_sweep bench, row chord_gm (project row)
+     - gm_sweep bench (row chord_gm)
    * - R3
      - medium
      - With the input weight equal to the node-A DAC weight, the signal transfer at f0 is
        pi/4, so a 71 mV input reads -5.1 dBFS at the bit stream.
      - dBFS is read at the bit stream. Full scale is 127 mV peak differential and
        -3 dBFS is 90 mV.
-     - modulator bench, row tone_level (project row, -3 +/- 0.2 dBFS)
+     - modulator bench (row tone_level, -3 +/- 0.2 dBFS)
    * - R4
      - medium
      - Two integrating common-mode loops on one node fight: a 4 to 5 mV reference offset
@@ -45,7 +46,8 @@ follows the same form (S1).
      - Each cell's common-mode feedback is a finite-gain transconductance (about 0.5 mS),
        so loops on a node add like conductances. Each node's loop is broken at the node
        with every cell attached.
-     - loops bench (row loop_stability), cm_offset bench (row cm_offset_shift)
+     - loops bench (row loop_stability); cm_offset bench with a 15 mV reference offset,
+       twice the Pelgrom estimate of 3 sigma for the sense pair (row cm_offset_shift)
    * - R5
      - medium
      - With the usual subtracting DAC the loop has NTF poles at 1.41 and the nodes run
@@ -53,7 +55,7 @@ follows the same form (S1).
      - DOUT = 1 when V(BP) > V(BN), and a DOUT = 1 symbol raises both node voltages in
        the sense in which VINP - VINN drives node A.
      - symbol bench: one DAC symbol gives node-B samples of +1, 0 and -1 unit (rows
-       symbol_first, symbol_third)
+       symbol_first, symbol_third); planted fault gyrator_same_sign
    * - R6
      - high
      - The kit's MIM edge term and the resistor corners move Gm/C over a span of about
@@ -75,7 +77,8 @@ follows the same form (S1).
        85 C and 1.89 V when the last decision was 0.
      - The SR latch is reset in power-down, and only the TSPC node that floats with the
        clock low is held, at the level that makes DOUT low.
-     - pd bench with both values of the last decision (row powerdown_current)
+     - pd bench, whose two macros start from either value of the last decision held on
+       the flip-flop's dynamic node (row powerdown_current)
    * - R9
      - high
      - Run one after another, the benches take about 90 minutes, and a fault aimed at
@@ -83,21 +86,22 @@ follows the same form (S1).
      - signoff runs bench runs in parallel. No fault aims at the modulator bench, the
        trim search uses ac runs and one ringing transient, and the comparator offset is
        found by bisection.
-     - CI's own time, printed by .ci/run; bench times in the README
+     - CI's own time, printed by .ci/run; the modulator bench prints its transient time
    * - R10
      - high
      - The SNDR budget left out the trim residual and Gm compression. At Q = 60 and f0
        1% low the model gives 44.5 dB.
      - The budget starts from Q = 120 and f0 0.85% off, with 200 uA cells and a trimmed Q
        target of 120 or more.
-     - row sndr on the model at ss (the model is not built yet)
+     - row sndr on the model at ss; the model is not built yet and the row is pending
    * - R11
      - medium
      - A latch-based clock gate toggles in power-down, and a reference dumped to VSS keeps
        drawing 10 uA.
      - A static gate blocks CLK ahead of every clock node in power-down, and IBIAS is
        opened. The pd bench sources IBIAS from VDDA through a kit PMOS mirror.
-     - pd bench (row powerdown_current); wakeup bench (row bias_settling)
+     - pd bench with a line for each part (rows pd_analog, pd_clock_path, pd_sequencer,
+       powerdown_current); wakeup bench (row bias_settling)
    * - R12
      - low
      - The sequencer's flip-flops leak 18 to 21 nA each at ff and 100 C, not 10 nA, and
@@ -105,3 +109,14 @@ follows the same form (S1).
      - The budget uses the synthesised cell mix. Clock n comes (n - 1/2) T after PD falls
        at a falling CLK edge.
      - modulator bench (rows capacitor_release, valid_clock)
+   * - S1
+     - high
+     - Trim codes are chosen at one supply, but the supply may then move from 1.71 to
+       1.89 V. At ss and 85 C the search chose QTRIM = 13 with Q = 195 at 1.71 V, and at
+       1.89 V the same codes gave Q = -402 and f0 1.22% high.
+     - The Q cell's divider cascodes were in triode at 1.71 V, and are now long enough to
+       stay saturated, so the trimmed Q stays above 100 over the supply range. The Gm cells
+       still move f0 by 0.4 to 0.5% over the range, and ss at 27 C reads +1.02%, which stays
+       on the pending list.
+     - trim bench: f0_error_pct, q and q_ring are the worst of 1.71 V, the corner's supply
+       and 1.89 V with the codes held (rows f0_trimmed, q_trimmed, q_ringing)

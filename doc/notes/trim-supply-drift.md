@@ -1,0 +1,21 @@
+# Trimmed Q and f0 drifted with the supply
+
+The trim bench holds the codes that its search chose at the corner's supply and measures f0, Q
+and the free ringing again at 1.71 V and 1.89 V. The first run at ss and 85 C chose FTRIM = 12
+and QTRIM = 13, with Q = 195 at 1.71 V. At 1.89 V the same codes gave Q = -402, so the
+resonator would oscillate, and f0 read 1.22% high.
+
+Two causes were found. The cascode units of the Q cell's current divider (w = 0.5, l = 0.5)
+worked in triode at 1.71 V, with 0.147 V across them against a saturation voltage of 0.162 V.
+Their output conductance loaded node B and made the steered current depend on the supply, so
+the Q cell grew about 6% stronger from 1.71 V to 1.89 V. The cascodes are now l = 2, whose
+larger gate voltage keeps every unit saturated (0.31 V to 0.42 V across it). This moved the
+drift of 1/Q at ss, 85 C and code 13 from -0.0076 to -0.0049, and the trimmed Q now stays above
+100 at every corner, temperature and supply.
+
+The rest of the drift is the Gm cells' own. Their native loss falls by 0.003 to 0.004 in 1/Q
+and Gm rises by 0.4% to 0.5% from 1.71 V to 1.89 V at ss. Scratch simulations held VCM
+fixed, made it follow the supply one to one, widened the loads and lengthened the tails. None
+of them removed the drift, so only the Q cell change was kept. The f0 drift still takes ss at 27 C to +1.02%
+at 1.89 V after a trim at 1.71 V, and the row f0_trimmed stays on the pending list with that
+figure.
