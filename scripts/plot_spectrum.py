@@ -42,7 +42,7 @@ def main():
     axes.plot(frequency / 1e6, 10 * np.log10(np.maximum(power, 1e-20) / spectrum.FULL_SCALE_POWER), linewidth=0.8)
     axes.axvspan((F0_HZ - 1e6) / 1e6, (F0_HZ + 1e6) / 1e6, color="0.9")
     axes.set_xlim(0, FS_HZ / 2e6)
-    axes.set_ylim(-120, 5)
+    axes.set_ylim(-80, 5)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("power per bin (dBFS)")
     axes.set_title(f"{arguments.label}: {stream.size} clocks, SNDR {measured.sndr_db:.1f} dB in 2 MHz", fontsize=9)

@@ -23,13 +23,39 @@ the radio duty-cycle its IF path.
 
 Every figure below comes from ngspice on the schematic (the SPICE netlists in `cells/`, with
 junction areas and estimated wire loads, no extracted layout). The bench that made each figure
-is named beside it. Each was run with `signoff sim signoff/kaybandpass.toml BENCH --corner C`.
+is named beside it, and the corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, resistors and
+capacitors high) and ff (1.89 V, 85 C, resistors and capacitors low).
 
-RESULTS_TABLE
+| Figure | Result | Limit | Bench |
+|---|---|---|---|
+| SNDR in 10.7 MHz +/- 1 MHz, -3 dBFS tone, whole circuit | 30.6 dB at tt, 26.7 dB at ss, 31.7 dB at ff | at least 18 dB | modulator |
+| Capacitor release and VALID, whole circuit | clock 56 and clock 64 at every corner | 56 and 64 | modulator |
+| Active supply current, whole circuit | 0.873 mA at tt | at most 2 mA | modulator |
+| Bit-stream tone for a -3 dBFS input | -2.77 dBFS at tt, -3.11 at ss, -2.17 at ff (not met) | -3 +/- 0.2 dBFS | modulator |
+| f0 error after trim, worst of 1.71 V, the corner's supply and 1.89 V | -0.73% to +1.02% (not met at ss, 27 C) | +/- 1% | trim, 3 corners at -40, 27 and 85 C |
+| Q after trim, ac and ringing | at least 100.8 (ac) and 101.6 (ringing) | at least 60 | trim |
+| f0 spread before trim | 0.30% sigma/mean, 30 samples | at most 0.6% | resonator |
+| Native Q (QTRIM = 0) | 16.9 to 38.0 | 16 to 60 | resonator |
+| Common-mode loop phase margin | 45.0 degrees at ff, 51.6 at tt | at least 45 degrees | loops |
+| Chord Gm at the node peak | 0.994 of small-signal at ff | at least 0.99 | gm_sweep |
+| Tail shift for a 15 mV reference offset | 1.6% | under 10% | cm_offset |
+| Single DAC symbol at node B, clocks n+2 and n+4 | +0.376 V and -0.351 V at tt | sign and shape | symbol |
+| Bias settling after power-down | 0.63 us at ss | at most 1.2 us | wakeup |
+| Power-down current, clock running | 0.23 uA at ff | at most 2 uA | pd |
+| Comparator offset sigma (stretch) | 7.5 mV, 30 samples | at most 5 mV | comparator |
+
+The figures come from one `make check` run on a clean clone, which took 27 minutes on 8 cores.
+Each whole-circuit transient of 64 + 512 clocks took about 20 minutes of one core
+(transient_s in the modulator bench). The spectrum in `doc/spectrum_tt.png` was plotted by
+`scripts/plot_spectrum.py` from the bit stream of that run's modulator bench at tt.
+
+![Bit-stream spectrum at tt](doc/spectrum_tt.png)
 
 The comparator offset is a stretch row and gates nothing. The rows that are not met yet, and
 the parts of the design that are not built yet (the model, the layout, the logic bench and the
-flow), are listed in `signoff/pending`, which CI prints.
+flow), are listed in `signoff/pending`, which CI prints. The notes in `doc/notes/` give the cause
+of each miss, and `doc/design_review.rst` lists the review findings with the bench that covers
+each.
 
 ## Using it
 
