@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 """Resonator trim bench"""
 
-import sys
-
 from trimming import F0_HZ, QTRIM_BITS, SUPPLY_RANGE_V, Conditions, LoadedResonator, search
+from kaybandpass import trim
 
 conditions = Conditions()
 resonator = LoadedResonator(conditions)
@@ -20,7 +19,7 @@ monotonic = all(later < earlier for earlier, later in zip(inverse_q, inverse_q[1
 print(f"qtrim_monotonic = {int(monotonic)}")
 
 # Hold the codes and check ac and ringing over the supply range
-f0_errors, q_values, q_ring_values = [], [], []
+from_ac, from_ringing = [], []
 for volts in sorted({conditions.vdd, *SUPPLY_RANGE_V}):
     resonator.set_supply(volts)
     resonator.set_codes(result.ftrim, result.qtrim)
@@ -29,15 +28,14 @@ for volts in sorted({conditions.vdd, *SUPPLY_RANGE_V}):
     error = (found.f0_hz - F0_HZ) / F0_HZ * 100
     print(f"  at {volts:g} V: f0 {found.f0_hz / 1e6:.4f} MHz ({error:+.3f}%), Q {found.q:.1f}, "
           f"ringing f0 {ringing.f0_hz / 1e6:.4f} MHz, Q {ringing.q:.1f}", flush=True)
-    f0_errors.append(error)
-    q_values.append(found.q)
-    q_ring_values.append(ringing.q)
+    from_ac.append((found.f0_hz, found.q))
+    from_ringing.append((ringing.f0_hz, ringing.q))
 
 # Report the worst over the supply range
-worst_error = max(f0_errors, key=abs)
-print(f"f0_error_pct = {worst_error:.4f}")
-print(f"q = {min(q_values):.4g}")
-print(f"q_ring = {min(q_ring_values):.4g}")
+worst = trim.worst_case(from_ac, F0_HZ)
+worst_ringing = trim.worst_case(from_ringing, F0_HZ)
+print(f"f0_error_pct = {worst.f0_error * 100:.4f}")
+print(f"q = {worst.q:.4g}")
+print(f"q_ring = {worst_ringing.q:.4g}")
 print(f"ftrim = {result.ftrim}")
 print(f"qtrim = {result.qtrim}")
-sys.exit(0)

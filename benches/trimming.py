@@ -14,6 +14,11 @@ from kaybandpass.ngspice import NgSpice  # noqa: E402
 
 F0_HZ = 10.7e6
 SUPPLY_RANGE_V = (1.71, 1.89)
+NOMINAL_SUPPLY_V = 1.8
+
+# f0 rises by about 3%/V of supply with the codes held, so a trim at one end of the range aims
+# at the value that centres the drift over the range
+F0_SUPPLY_COEFFICIENT = 0.03
 FTRIM_BITS = 6
 QTRIM_BITS = 4
 
@@ -136,8 +141,9 @@ class LoadedResonator:
 
 def search(resonator):
     """Run the trim search at the present supply and return its result."""
-    print(f"trim search at {resonator.conditions}", flush=True)
-    result = trim.search(resonator.measure)
+    target = F0_HZ * (1 + F0_SUPPLY_COEFFICIENT * (resonator.supply - NOMINAL_SUPPLY_V))
+    print(f"trim search at {resonator.conditions}, f0 target {target / 1e6:.4f} MHz", flush=True)
+    result = trim.search(resonator.measure, f_target=target)
     print(f"chosen FTRIM={result.ftrim} QTRIM={result.qtrim} after {result.rounds} rounds, "
           f"{result.measurements} points", flush=True)
     resonator.set_codes(result.ftrim, result.qtrim)

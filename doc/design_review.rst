@@ -86,7 +86,8 @@ follows the same form (S1).
      - signoff runs bench runs in parallel. No fault aims at the modulator bench, the
        trim search uses ac runs and one ringing transient, and the comparator offset is
        found by bisection.
-     - CI's own time, printed by .ci/run; the modulator bench prints its transient time
+     - CI's own time, printed by .ci/run (27 minutes on 8 cores); the modulator bench prints its
+       transient time (about 20 minutes of one core a corner)
    * - R10
      - high
      - The SNDR budget left out the trim residual and Gm compression. At Q = 60 and f0
@@ -116,7 +117,7 @@ follows the same form (S1).
        1.89 V the same codes gave Q = -402 and f0 1.22% high.
      - The Q cell's divider cascodes were in triode at 1.71 V, and are now long enough to
        stay saturated, so the trimmed Q stays above 100 over the supply range. The Gm cells
-       still move f0 by 0.4 to 0.5% over the range, and ss at 27 C reads +1.02%, which stays
-       on the pending list.
+       still move f0 by about 3%/V, so the search aims f0 at the value that centres that
+       drift over the range. The worst error is +0.96% at ss and 85 C.
      - trim bench: f0_error_pct, q and q_ring are the worst of 1.71 V, the corner's supply
        and 1.89 V with the codes held (rows f0_trimmed, q_trimmed, q_ringing)

@@ -32,7 +32,7 @@ capacitors high) and ff (1.89 V, 85 C, resistors and capacitors low).
 | Capacitor release and VALID, whole circuit | clock 56 and clock 64 at every corner | 56 and 64 | modulator |
 | Active supply current, whole circuit | 0.873 mA at tt | at most 2 mA | modulator |
 | Bit-stream tone for a -3 dBFS input | -2.77 dBFS at tt, -3.11 at ss, -2.17 at ff (not met) | -3 +/- 0.2 dBFS | modulator |
-| f0 error after trim, worst of 1.71 V, the corner's supply and 1.89 V | -0.73% to +1.02% (not met at ss, 27 C) | +/- 1% | trim, 3 corners at -40, 27 and 85 C |
+| f0 error after trim, worst of 1.71 V, the corner's supply and 1.89 V | -0.79% to +0.96% | +/- 1% | trim, 3 corners at -40, 27 and 85 C |
 | Q after trim, ac and ringing | at least 100.8 (ac) and 101.6 (ringing) | at least 60 | trim |
 | f0 spread before trim | 0.30% sigma/mean, 30 samples | at most 0.6% | resonator |
 | Native Q (QTRIM = 0) | 16.9 to 38.0 | 16 to 60 | resonator |
@@ -106,10 +106,13 @@ rises on clock 64, where clock n is the n-th rising CLK edge after PD falls.
 FTRIM switches binary-weighted MIM units onto both resonator nodes, and f0 falls as the code
 rises. QTRIM steers 0 to 15 sixteenths of the Q cell's negative conductance onto node B, and
 1/Q falls by about Gm/210 at each step. You choose both codes at each corner and temperature.
-`benches/trim.py` shows the search: FTRIM closest to 10.7 MHz, then the QTRIM whose 1/Q is
+`benches/trim.py` shows the search: FTRIM closest to the f0 target, then the QTRIM whose 1/Q is
 closest to 1/170, repeated until neither changes. It then holds the codes and checks f0, Q and
 the free ringing at 1.71 V and 1.89 V as well, because a supply change after trimming must not
 start an oscillation.
+
+With the codes held, f0 rises by about 3%/V of supply. Trim at supply V to a target of
+10.7 MHz x (1 + 0.03 (V - 1.8 V)), so that f0 stays centred over the supply range.
 
 ## Layout of the repository
 

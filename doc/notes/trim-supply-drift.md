@@ -16,6 +16,12 @@ drift of 1/Q at ss, 85 C and code 13 from -0.0076 to -0.0049, and the trimmed Q 
 The rest of the drift is the Gm cells' own. Their native loss falls by 0.003 to 0.004 in 1/Q
 and Gm rises by 0.4% to 0.5% from 1.71 V to 1.89 V at ss. Scratch simulations held VCM
 fixed, made it follow the supply one to one, widened the loads and lengthened the tails. None
-of them removed the drift, so only the Q cell change was kept. The f0 drift still takes ss at 27 C to +1.02%
-at 1.89 V after a trim at 1.71 V, and the row f0_trimmed stays on the pending list with that
-figure.
+of them removed the drift, so only the Q cell change was kept. With the codes chosen closest
+to 10.7 MHz at 1.71 V, ss at 27 C still read +1.02% at 1.89 V.
+
+The trim search now aims at the value that centres this drift over the supply range. f0 rises
+by about 3%/V with the codes held (2.2 to 3.9%/V over the corners), so a trim at supply V aims
+at 10.7 MHz x (1 + 0.03 (V - 1.8 V)). At ss and 27 C the search then picks FTRIM = 16 instead
+of 15, and the worst error over the range is -0.79%. The worst case over every corner and
+temperature is now +0.96% at ss and 85 C, where neither neighbouring code does better, so the
+margin there is small. A finer FTRIM step or a Gm with less supply dependence would widen it.
