@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan of kaybandpass was reviewed before design work by reviewers who had no part in it.
-They worked concrete cases through the plan by hand and with small behavioural loops, and
-reported only faults they could show. The table keeps each finding with the change it
-caused and the test or run that now covers it. A case from a second reading of the plan
-follows the same form (S1).
+The findings below come from the design review of the kaybandpass plan, held before design
+work. Each finding is a concrete failing case worked through the plan by hand calculation or a
+small behavioural loop. The table keeps each one with the change it caused and the test or run
+that now covers it. A case found later in a second reading of the plan follows the same form
+(S1).
 
 .. list-table::
    :header-rows: 1
@@ -86,8 +86,8 @@ follows the same form (S1).
      - signoff runs bench runs in parallel. No fault aims at the modulator bench, the
        trim search uses ac runs and one ringing transient, and the comparator offset is
        found by bisection.
-     - CI's own time, printed by .ci/run (27 minutes on 8 cores); the modulator bench prints its
-       transient time (about 20 minutes of one core a corner)
+     - CI's own time, printed by .ci/run (29 minutes on 8 cores); the modulator bench prints its
+       transient time (about 22 minutes of one core a corner)
    * - R10
      - high
      - The SNDR budget left out the trim residual and Gm compression. At Q = 60 and f0

@@ -44,9 +44,9 @@ capacitors high) and ff (1.89 V, 85 C, resistors and capacitors low).
 | Power-down current, clock running | 0.23 uA at ff | at most 2 uA | pd |
 | Comparator offset sigma (stretch) | 7.5 mV, 30 samples | at most 5 mV | comparator |
 
-The figures come from one `make check` run on a clean clone, which took 27 minutes on 8 cores.
-Each whole-circuit transient of 64 + 512 clocks took about 20 minutes of one core
-(transient_s in the modulator bench). The spectrum in `doc/spectrum_tt.png` was plotted by
+The figures come from one `make check` run on a clean clone, which took 29 minutes on 8 cores
+and ended `SIGNOFF OPEN`. Each whole-circuit transient of 64 + 512 clocks took about 22 minutes
+of one core (transient_s in the modulator bench). The spectrum in `doc/spectrum_tt.png` was plotted by
 `scripts/plot_spectrum.py` from the bit stream of that run's modulator bench at tt.
 
 ![Bit-stream spectrum at tt](doc/spectrum_tt.png)
