@@ -2,8 +2,8 @@
 .subckt resonator VDDA VSS PD SHORT VINP VINN AP AN BP BN FTRIM0 FTRIM1 FTRIM2 FTRIM3 FTRIM4 FTRIM5 QTRIM0 QTRIM1 QTRIM2 QTRIM3 VBN VBNC VBP VBPC VCM
 
 * power-down inverter
-XM1 PDB PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM2 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM1 PDB PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, drives only the Gm cells power-down gates
+XM2 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter, drives only the Gm cells power-down gates
 
 * transconductors, each senses the node it drives
 XGIN VDDA VSS PDB VINP VINN AP AN AP AN VBN VBPC VCM gm_cell
@@ -12,76 +12,76 @@ XGBA VDDA VSS PDB BN BP AP AN AP AN VBN VBPC VCM gm_cell
 XQ VDDA VSS BP BN BP BN QTRIM0 QTRIM1 QTRIM2 QTRIM3 VBN VBP VBPC q_cell
 
 * fixed capacitors
-XCAP AP VSS sky130_fd_pr__cap_mim_m3_1 w=24.24 l=24.24
-XCAN AN VSS sky130_fd_pr__cap_mim_m3_1 w=24.24 l=24.24
-XCBP BP VSS sky130_fd_pr__cap_mim_m3_1 w=24.24 l=24.24
-XCBN BN VSS sky130_fd_pr__cap_mim_m3_1 w=24.24 l=24.24
+XCAP AP VSS sky130_fd_pr__cap_mim_m3_1 w=24.24 l=24.24 $ fixed part of the node capacitance, sets the top of the f0 range
+XCAN AN VSS sky130_fd_pr__cap_mim_m3_1 w=24.24 l=24.24 $ fixed part of the node capacitance, sets the top of the f0 range
+XCBP BP VSS sky130_fd_pr__cap_mim_m3_1 w=24.24 l=24.24 $ fixed part of the node capacitance, sets the top of the f0 range
+XCBN BN VSS sky130_fd_pr__cap_mim_m3_1 w=24.24 l=24.24 $ fixed part of the node capacitance, sets the top of the f0 range
 
 * trim bank on AP
-XCAP0 AP TAP0 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=1
+XCAP0 AP TAP0 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=1 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM3 TAP0 FTRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ one switch unit, RC per unit under 20 ps at ss
-XCAP1 AP TAP1 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=2
+XCAP1 AP TAP1 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=2 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM4 TAP1 FTRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 2 switch units, RC per unit under 20 ps at ss
-XCAP2 AP TAP2 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=4
+XCAP2 AP TAP2 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=4 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM5 TAP2 FTRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 4 switch units, RC per unit under 20 ps at ss
-XCAP3 AP TAP3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=8
+XCAP3 AP TAP3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=8 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM6 TAP3 FTRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ 8 switch units, RC per unit under 20 ps at ss
-XCAP4 AP TAP4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=16
+XCAP4 AP TAP4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=16 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM7 TAP4 FTRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=22.4 l=0.15 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ 16 switch units, RC per unit under 20 ps at ss
-XCAP5 AP TAP5 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=32
+XCAP5 AP TAP5 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=32 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM8 TAP5 FTRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=44.8 l=0.15 ad=12.992 as=12.992 pd=90.18 ps=90.18 $ 32 switch units, RC per unit under 20 ps at ss
 
 * trim bank on AN
-XCAN0 AN TAN0 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=1
+XCAN0 AN TAN0 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=1 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM9 TAN0 FTRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ one switch unit, RC per unit under 20 ps at ss
-XCAN1 AN TAN1 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=2
+XCAN1 AN TAN1 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=2 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM10 TAN1 FTRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 2 switch units, RC per unit under 20 ps at ss
-XCAN2 AN TAN2 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=4
+XCAN2 AN TAN2 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=4 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM11 TAN2 FTRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 4 switch units, RC per unit under 20 ps at ss
-XCAN3 AN TAN3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=8
+XCAN3 AN TAN3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=8 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM12 TAN3 FTRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ 8 switch units, RC per unit under 20 ps at ss
-XCAN4 AN TAN4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=16
+XCAN4 AN TAN4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=16 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM13 TAN4 FTRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=22.4 l=0.15 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ 16 switch units, RC per unit under 20 ps at ss
-XCAN5 AN TAN5 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=32
+XCAN5 AN TAN5 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=32 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM14 TAN5 FTRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=44.8 l=0.15 ad=12.992 as=12.992 pd=90.18 ps=90.18 $ 32 switch units, RC per unit under 20 ps at ss
 
 * trim bank on BP
-XCBP0 BP TBP0 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=1
+XCBP0 BP TBP0 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=1 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM15 TBP0 FTRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ one switch unit, RC per unit under 20 ps at ss
-XCBP1 BP TBP1 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=2
+XCBP1 BP TBP1 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=2 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM16 TBP1 FTRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 2 switch units, RC per unit under 20 ps at ss
-XCBP2 BP TBP2 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=4
+XCBP2 BP TBP2 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=4 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM17 TBP2 FTRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 4 switch units, RC per unit under 20 ps at ss
-XCBP3 BP TBP3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=8
+XCBP3 BP TBP3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=8 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM18 TBP3 FTRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ 8 switch units, RC per unit under 20 ps at ss
-XCBP4 BP TBP4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=16
+XCBP4 BP TBP4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=16 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM19 TBP4 FTRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=22.4 l=0.15 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ 16 switch units, RC per unit under 20 ps at ss
-XCBP5 BP TBP5 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=32
+XCBP5 BP TBP5 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=32 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM20 TBP5 FTRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=44.8 l=0.15 ad=12.992 as=12.992 pd=90.18 ps=90.18 $ 32 switch units, RC per unit under 20 ps at ss
 
 * trim bank on BN
-XCBN0 BN TBN0 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=1
+XCBN0 BN TBN0 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=1 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM21 TBN0 FTRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ one switch unit, RC per unit under 20 ps at ss
-XCBN1 BN TBN1 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=2
+XCBN1 BN TBN1 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=2 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM22 TBN1 FTRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 2 switch units, RC per unit under 20 ps at ss
-XCBN2 BN TBN2 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=4
+XCBN2 BN TBN2 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=4 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM23 TBN2 FTRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 4 switch units, RC per unit under 20 ps at ss
-XCBN3 BN TBN3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=8
+XCBN3 BN TBN3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=8 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM24 TBN3 FTRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ 8 switch units, RC per unit under 20 ps at ss
-XCBN4 BN TBN4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=16
+XCBN4 BN TBN4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=16 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM25 TBN4 FTRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=22.4 l=0.15 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ 16 switch units, RC per unit under 20 ps at ss
-XCBN5 BN TBN5 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=32
+XCBN5 BN TBN5 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=32 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM26 TBN5 FTRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=44.8 l=0.15 ad=12.992 as=12.992 pd=90.18 ps=90.18 $ 32 switch units, RC per unit under 20 ps at ss
 
 * reset switches
-XM27 AP SHORT AN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM28 BP SHORT BN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM27 AP SHORT AN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kilohm empties the node pair well within 56 clocks
+XM28 BP SHORT BN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kilohm empties the node pair well within 56 clocks
 
 * Hold the nodes at VSS in power-down. Every common-mode loop then starts with its loads fully on and pulls the node up.
-XM29 AP PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM30 AN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM31 BP PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM32 BN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM29 AP PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds an undriven node at VSS in power-down
+XM30 AN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds an undriven node at VSS in power-down
+XM31 BP PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds an undriven node at VSS in power-down
+XM32 BN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds an undriven node at VSS in power-down
 
 * wire loads
 CWAP AP VSS 40f $ estimated wire
