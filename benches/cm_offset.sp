@@ -12,7 +12,7 @@ VGND VSS 0 0
 VPD PD 0 0
 VPDB PDB VDDD 0
 IREF VDDA IBIAS 10u
-XBIAS VDDA VSS PD IBIAS VBN VBNC VBP VBPC VCM bias
+XBIAS VDDA VSS PD IBIAS VBN VBNC VBT VBP VBPC VCM bias
 
 * input through 200 ohm a side, 1.0 V common mode
 VINP vinp_src 0 1.0
@@ -23,10 +23,22 @@ RINN vinn_src VINN 200
 * The input cell gets a reference 15 mV high. This is an estimated 3-sigma offset between two cells' loops, from the
 * sense pair and its tail units.
 VOFS VCMX VCM 0
-XGIN VDDA VSS PDB VINP VINN AP AN AP AN VBN VBPC VCMX gm_cell
-XGBA VDDA VSS PDB BN BP AP AN AP AN VBN VBPC VCM gm_cell
-XGAB VDDA VSS PDB AP AN BP BN BP BN VBN VBPC VCM gm_cell
-XQ VDDA VSS BP BN BP BN VDDD 0 0 VDDD VBN VBP VBPC q_cell
+XGIN VDDA VSS PDB VINP VINN AP AN AP AN GINP GINN VBT VBPC VCMX gm_cell
+XRGIN1 GINP GINN VSS sky130_fd_pr__res_high_po_0p69 l=68
+XRGIN2 GINP GINN VSS sky130_fd_pr__res_high_po_0p69 l=68
+XRGIN3 GINP GINN VSS sky130_fd_pr__res_high_po_0p69 l=68
+XRGIN4 GINP GINN VSS sky130_fd_pr__res_high_po_0p69 l=68
+XGBA VDDA VSS PDB BN BP AP AN AP AN GBAP GBAN VBT VBPC VCM gm_cell
+XRGBA1 GBAP GBAN VSS sky130_fd_pr__res_high_po_0p69 l=68
+XRGBA2 GBAP GBAN VSS sky130_fd_pr__res_high_po_0p69 l=68
+XRGBA3 GBAP GBAN VSS sky130_fd_pr__res_high_po_0p69 l=68
+XRGBA4 GBAP GBAN VSS sky130_fd_pr__res_high_po_0p69 l=68
+XGAB VDDA VSS PDB AP AN BP BN BP BN GABP GABN VBT VBPC VCM gm_cell
+XRGAB1 GABP GABN VSS sky130_fd_pr__res_high_po_0p69 l=68
+XRGAB2 GABP GABN VSS sky130_fd_pr__res_high_po_0p69 l=68
+XRGAB3 GABP GABN VSS sky130_fd_pr__res_high_po_0p69 l=68
+XRGAB4 GABP GABN VSS sky130_fd_pr__res_high_po_0p69 l=68
+XQ VDDA VSS BP BN BP BN VDDD 0 0 VDDD VBT VBP VBPC q_cell
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ RSUP vsup VDDA 1
 VGND VSS 0 0
 VPD PD 0 0
 IREF VDDA IBIAS 10u
-XBIAS VDDA VSS PD IBIAS VBN VBNC VBP VBPC VCM bias
+XBIAS VDDA VSS PD IBIAS VBN VBNC VBT VBP VBPC VCM bias
 XINV PDB PD VDDA VSS inverter_bench
 
 * input through 200 ohm a side, 1.0 V common mode
@@ -20,11 +20,21 @@ RIP vinp_src INP 200
 RIN vinn_src INN 200
 
 * cell under test, outputs tied through an ammeter so the loop sets the common mode
-XDUT VDDA VSS PDB INP INN OUTP OUTN OUTP OUTN VBN VBPC VCM gm_cell
+XDUT VDDA VSS PDB INP INN OUTP OUTN OUTP OUTN DSP DSN VBT VBPC VCM gm_cell
+XRD1 DSP DSN VSS sky130_fd_pr__res_high_po_0p69 l=68
+XRD2 DSP DSN VSS sky130_fd_pr__res_high_po_0p69 l=68
+XRD3 DSP DSN VSS sky130_fd_pr__res_high_po_0p69 l=68
+XRD4 DSP DSN VSS sky130_fd_pr__res_high_po_0p69 l=68
+
 VOUT OUTP OUTN 0
 
 * next cell input as real load
-XLOAD VDDA VSS PDB OUTP OUTN LP LN LP LN VBN VBPC VCM gm_cell
+XLOAD VDDA VSS PDB OUTP OUTN LP LN LP LN LSP LSN VBT VBPC VCM gm_cell
+XRL1 LSP LSN VSS sky130_fd_pr__res_high_po_0p69 l=68
+XRL2 LSP LSN VSS sky130_fd_pr__res_high_po_0p69 l=68
+XRL3 LSP LSN VSS sky130_fd_pr__res_high_po_0p69 l=68
+XRL4 LSP LSN VSS sky130_fd_pr__res_high_po_0p69 l=68
+
 CLP LP 0 3p
 CLN LN 0 3p
 

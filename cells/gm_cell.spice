@@ -1,19 +1,13 @@
 * Gm cell
-.subckt gm_cell VDDA VSS PDB INP INN OUTP OUTN CMP CMN VBN VBPC VCM
+.subckt gm_cell VDDA VSS PDB INP INN OUTP OUTN CMP CMN SP SN VBN VBPC VCM
 
 * input pair
-XM1 OUTN INP S1 VSS sky130_fd_pr__nfet_01v8_lvt w=144 l=1.2 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ lvt and wide so the source clears the tail at the node trough, length sets a small phase lag that holds native Q
-XM2 OUTP INN S2 VSS sky130_fd_pr__nfet_01v8_lvt w=144 l=1.2 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ matched to XM1
-
-* degeneration
-XR1 S1 S2 VSS sky130_fd_pr__res_high_po_0p69 l=68 $ with the 2/gm share gives Gm = 100 uS
-XR2 S1 S2 VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR1
-XR3 S1 S2 VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR1
-XR4 S1 S2 VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR1
+XM1 OUTN INP SP VSS sky130_fd_pr__nfet_01v8_lvt w=144 l=1.2 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ lvt and wide so the source clears the tail at the node trough, length sets a small phase lag that holds native Q
+XM2 OUTP INN SN VSS sky130_fd_pr__nfet_01v8_lvt w=144 l=1.2 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ matched to XM1
 
 * split tails
-XM3 S1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 100 uA, ten bias units
-XM4 S2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 100 uA, ten bias units
+XM3 SP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 100 uA, ten bias units
+XM4 SN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 100 uA, ten bias units
 
 * cascoded loads
 XM5 DP CMFB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ lvt keeps the CMFB node high, 100 uA at five times its diode

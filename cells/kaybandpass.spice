@@ -12,13 +12,14 @@
 + QTRIM0 QTRIM1 QTRIM2 QTRIM3 DOUT VALID
 
 * bias and clocks
-Xbias VDDA VSS PD IBIAS VBN VBNC VBP VBPC VCM bias
+Xbias VDDA VSS PD IBIAS VBN VBNC VBT VBP VBPC VCM bias
 Xclock VDDD VSS CLK PD CLKC CLKD CLKS clkgen
 Xsequencer VDDD VSS CLKS PD SHORT VALID sequencer
 
 * loop filter
-Xresonator VDDA VSS PD SHORT VINP VINN AP AN BP BN FTRIM0 FTRIM1 FTRIM2 FTRIM3 FTRIM4 FTRIM5
-+ QTRIM0 QTRIM1 QTRIM2 QTRIM3 VBN VBNC VBP VBPC VCM resonator
+* Each node's sense ports are tied to the node here, so a bench can open the common-mode loops.
+Xresonator VDDA VSS PD SHORT VINP VINN AP AN BP BN AP AN BP BN FTRIM0 FTRIM1 FTRIM2 FTRIM3 FTRIM4 FTRIM5
++ QTRIM0 QTRIM1 QTRIM2 QTRIM3 VBT VBP VBPC VCM resonator
 
 * quantizer, delay and feedback
 Xcomparator VDDD VSS BP BN CLKC PD DECISION DECISIONB comparator
@@ -32,6 +33,7 @@ Cwire_bp BP VSS 30f $ estimated wire
 Cwire_bn BN VSS 30f $ estimated wire
 Cwire_vbn VBN VSS 50f $ estimated wire
 Cwire_vbnc VBNC VSS 50f $ estimated wire
+Cwire_vbt VBT VSS 50f $ estimated wire
 Cwire_vbp VBP VSS 50f $ estimated wire
 Cwire_vbpc VBPC VSS 50f $ estimated wire
 Cwire_vcm VCM VSS 30f $ estimated wire

@@ -40,30 +40,52 @@ XM13 QB3 QTRIM3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 XM14 QB3 QTRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter for a static code bit
 
 * divider, OUTP side
-XM20 G0P VBPC XP VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 of 15 cascode units, long so the source sits high and every unit stays saturated at 1.71 V
+XM20 G0P VBPC XP VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 of 15 cascode units, long so the source sits high and every unit stays saturated at 1.71 V
 XM21 OUTP QB0 G0P VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt stays on at the node peak
 XM22 VSS QTRIM0 G0P VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy load on VSS
-XM23 G1P VBPC XP VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 of 15 cascode units, long so the source sits high and every unit stays saturated at 1.71 V
+XM23a G1P VBPC XP VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 of 15 cascode units, long so the source sits high and every unit stays saturated at 1.71 V
+XM23b G1P VBPC XP VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XM23a
 XM24 OUTP QB1 G1P VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt stays on at the node peak
 XM25 VSS QTRIM1 G1P VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy load on VSS
-XM26 G2P VBPC XP VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 4 of 15 cascode units, long so the source sits high and every unit stays saturated at 1.71 V
+XM26a G2P VBPC XP VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 4 of 15 cascode units, long so the source sits high and every unit stays saturated at 1.71 V
+XM26b G2P VBPC XP VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XM26a
+XM26c G2P VBPC XP VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XM26a
+XM26d G2P VBPC XP VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XM26a
 XM27 OUTP QB2 G2P VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt stays on at the node peak
 XM28 VSS QTRIM2 G2P VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy load on VSS
-XM29 G3P VBPC XP VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 15 cascode units, long so the source sits high and every unit stays saturated at 1.71 V
+XM29a G3P VBPC XP VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 15 cascode units, long so the source sits high and every unit stays saturated at 1.71 V
+XM29b G3P VBPC XP VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XM29a
+XM29c G3P VBPC XP VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XM29a
+XM29d G3P VBPC XP VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XM29a
+XM29e G3P VBPC XP VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XM29a
+XM29f G3P VBPC XP VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XM29a
+XM29g G3P VBPC XP VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XM29a
+XM29h G3P VBPC XP VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XM29a
 XM30 OUTP QB3 G3P VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt stays on at the node peak
 XM31 VSS QTRIM3 G3P VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy load on VSS
 
 * divider, OUTN side
-XM32 G0N VBPC XN VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 of 15 cascode units, long so the source sits high and every unit stays saturated at 1.71 V
+XM32 G0N VBPC XN VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 of 15 cascode units, long so the source sits high and every unit stays saturated at 1.71 V
 XM33 OUTN QB0 G0N VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt stays on at the node peak
 XM34 VSS QTRIM0 G0N VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy load on VSS
-XM35 G1N VBPC XN VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 of 15 cascode units, long so the source sits high and every unit stays saturated at 1.71 V
+XM35a G1N VBPC XN VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 of 15 cascode units, long so the source sits high and every unit stays saturated at 1.71 V
+XM35b G1N VBPC XN VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XM35a
 XM36 OUTN QB1 G1N VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt stays on at the node peak
 XM37 VSS QTRIM1 G1N VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy load on VSS
-XM38 G2N VBPC XN VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 4 of 15 cascode units, long so the source sits high and every unit stays saturated at 1.71 V
+XM38a G2N VBPC XN VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 4 of 15 cascode units, long so the source sits high and every unit stays saturated at 1.71 V
+XM38b G2N VBPC XN VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XM38a
+XM38c G2N VBPC XN VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XM38a
+XM38d G2N VBPC XN VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XM38a
 XM39 OUTN QB2 G2N VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt stays on at the node peak
 XM40 VSS QTRIM2 G2N VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy load on VSS
-XM41 G3N VBPC XN VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 15 cascode units, long so the source sits high and every unit stays saturated at 1.71 V
+XM41a G3N VBPC XN VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 of 15 cascode units, long so the source sits high and every unit stays saturated at 1.71 V
+XM41b G3N VBPC XN VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XM41a
+XM41c G3N VBPC XN VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XM41a
+XM41d G3N VBPC XN VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XM41a
+XM41e G3N VBPC XN VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XM41a
+XM41f G3N VBPC XN VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XM41a
+XM41g G3N VBPC XN VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XM41a
+XM41h G3N VBPC XN VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XM41a
 XM42 OUTN QB3 G3N VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt stays on at the node peak
 XM43 VSS QTRIM3 G3N VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy load on VSS
 .ends q_cell

@@ -1,76 +1,91 @@
 * Gm-C resonator core
-.subckt resonator VDDA VSS PD SHORT VINP VINN AP AN BP BN FTRIM0 FTRIM1 FTRIM2 FTRIM3 FTRIM4 FTRIM5 QTRIM0 QTRIM1 QTRIM2 QTRIM3 VBN VBNC VBP VBPC VCM
+.subckt resonator VDDA VSS PD SHORT VINP VINN AP AN BP BN SAP SAN SBP SBN FTRIM0 FTRIM1 FTRIM2 FTRIM3 FTRIM4 FTRIM5
++ QTRIM0 QTRIM1 QTRIM2 QTRIM3 VBT VBP VBPC VCM
 
 * power-down inverter
 XM1 PDB PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, drives only the Gm cells power-down gates
 XM2 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter, drives only the Gm cells power-down gates
 
-* transconductors, each senses the node it drives
-XGIN VDDA VSS PDB VINP VINN AP AN AP AN VBN VBPC VCM gm_cell
-XGAB VDDA VSS PDB AP AN BP BN BP BN VBN VBPC VCM gm_cell
-XGBA VDDA VSS PDB BN BP AP AN AP AN VBN VBPC VCM gm_cell
-XQ VDDA VSS BP BN BP BN QTRIM0 QTRIM1 QTRIM2 QTRIM3 VBN VBP VBPC q_cell
+* transconductors; each senses its node through the node's sense port
+XGIN VDDA VSS PDB VINP VINN AP AN SAP SAN GINP GINN VBT VBPC VCM gm_cell
+XGAB VDDA VSS PDB AP AN BP BN SBP SBN GABP GABN VBT VBPC VCM gm_cell
+XGBA VDDA VSS PDB BN BP AP AN SAP SAN GBAP GBAN VBT VBPC VCM gm_cell
+XQ VDDA VSS BP BN BP BN QTRIM0 QTRIM1 QTRIM2 QTRIM3 VBT VBP VBPC q_cell
 
-* fixed capacitors
-XCAP AP VSS sky130_fd_pr__cap_mim_m3_1 w=24.24 l=24.24 $ fixed part of the node capacitance, sets the top of the f0 range
-XCAN AN VSS sky130_fd_pr__cap_mim_m3_1 w=24.24 l=24.24 $ fixed part of the node capacitance, sets the top of the f0 range
-XCBP BP VSS sky130_fd_pr__cap_mim_m3_1 w=24.24 l=24.24 $ fixed part of the node capacitance, sets the top of the f0 range
-XCBN BN VSS sky130_fd_pr__cap_mim_m3_1 w=24.24 l=24.24 $ fixed part of the node capacitance, sets the top of the f0 range
+* degeneration of each Gm cell
+XR1 GINP GINN VSS sky130_fd_pr__res_high_po_0p69 l=68 $ with the 2/gm share gives Gm_in = 100 uS
+XR2 GINP GINN VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR1
+XR3 GINP GINN VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR1
+XR4 GINP GINN VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR1
+XR5 GABP GABN VSS sky130_fd_pr__res_high_po_0p69 l=68 $ with the 2/gm share gives Gm = 100 uS
+XR6 GABP GABN VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR5
+XR7 GABP GABN VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR5
+XR8 GABP GABN VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR5
+XR9 GBAP GBAN VSS sky130_fd_pr__res_high_po_0p69 l=68 $ matched to XR5 to XR8
+XR10 GBAP GBAN VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR9
+XR11 GBAP GBAN VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR9
+XR12 GBAP GBAN VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR9
+
+* fixed capacitors, built from the bank unit
+XCAP AP VSS sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=35 mf=35 $ fixed part, 35 bank units so it tracks the bank, sets the top of the f0 range
+XCAN AN VSS sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=35 mf=35 $ fixed part, 35 bank units so it tracks the bank, sets the top of the f0 range
+XCBP BP VSS sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=35 mf=35 $ fixed part, 35 bank units so it tracks the bank, sets the top of the f0 range
+XCBN BN VSS sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=35 mf=35 $ fixed part, 35 bank units so it tracks the bank, sets the top of the f0 range
 
 * trim bank on AP
-XCAP0 AP TAP0 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=1 $ binary bank unit, one FTRIM step stays under 1.7% of f0
+XCAP0 AP TAP0 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=1 mf=1 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM3 TAP0 FTRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ one switch unit, RC per unit under 20 ps at ss
-XCAP1 AP TAP1 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=2 $ binary bank unit, one FTRIM step stays under 1.7% of f0
+XCAP1 AP TAP1 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=2 mf=2 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM4 TAP1 FTRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 2 switch units, RC per unit under 20 ps at ss
-XCAP2 AP TAP2 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=4 $ binary bank unit, one FTRIM step stays under 1.7% of f0
+XCAP2 AP TAP2 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=4 mf=4 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM5 TAP2 FTRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 4 switch units, RC per unit under 20 ps at ss
-XCAP3 AP TAP3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=8 $ binary bank unit, one FTRIM step stays under 1.7% of f0
+XCAP3 AP TAP3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=8 mf=8 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM6 TAP3 FTRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ 8 switch units, RC per unit under 20 ps at ss
-XCAP4 AP TAP4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=16 $ binary bank unit, one FTRIM step stays under 1.7% of f0
+XCAP4 AP TAP4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=16 mf=16 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM7 TAP4 FTRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=22.4 l=0.15 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ 16 switch units, RC per unit under 20 ps at ss
-XCAP5 AP TAP5 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=32 $ binary bank unit, one FTRIM step stays under 1.7% of f0
+XCAP5 AP TAP5 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=32 mf=32 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM8 TAP5 FTRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=44.8 l=0.15 ad=12.992 as=12.992 pd=90.18 ps=90.18 $ 32 switch units, RC per unit under 20 ps at ss
 
 * trim bank on AN
-XCAN0 AN TAN0 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=1 $ binary bank unit, one FTRIM step stays under 1.7% of f0
+XCAN0 AN TAN0 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=1 mf=1 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM9 TAN0 FTRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ one switch unit, RC per unit under 20 ps at ss
-XCAN1 AN TAN1 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=2 $ binary bank unit, one FTRIM step stays under 1.7% of f0
+XCAN1 AN TAN1 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=2 mf=2 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM10 TAN1 FTRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 2 switch units, RC per unit under 20 ps at ss
-XCAN2 AN TAN2 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=4 $ binary bank unit, one FTRIM step stays under 1.7% of f0
+XCAN2 AN TAN2 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=4 mf=4 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM11 TAN2 FTRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 4 switch units, RC per unit under 20 ps at ss
-XCAN3 AN TAN3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=8 $ binary bank unit, one FTRIM step stays under 1.7% of f0
+XCAN3 AN TAN3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=8 mf=8 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM12 TAN3 FTRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ 8 switch units, RC per unit under 20 ps at ss
-XCAN4 AN TAN4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=16 $ binary bank unit, one FTRIM step stays under 1.7% of f0
+XCAN4 AN TAN4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=16 mf=16 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM13 TAN4 FTRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=22.4 l=0.15 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ 16 switch units, RC per unit under 20 ps at ss
-XCAN5 AN TAN5 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=32 $ binary bank unit, one FTRIM step stays under 1.7% of f0
+XCAN5 AN TAN5 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=32 mf=32 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM14 TAN5 FTRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=44.8 l=0.15 ad=12.992 as=12.992 pd=90.18 ps=90.18 $ 32 switch units, RC per unit under 20 ps at ss
 
 * trim bank on BP
-XCBP0 BP TBP0 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=1 $ binary bank unit, one FTRIM step stays under 1.7% of f0
+XCBP0 BP TBP0 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=1 mf=1 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM15 TBP0 FTRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ one switch unit, RC per unit under 20 ps at ss
-XCBP1 BP TBP1 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=2 $ binary bank unit, one FTRIM step stays under 1.7% of f0
+XCBP1 BP TBP1 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=2 mf=2 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM16 TBP1 FTRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 2 switch units, RC per unit under 20 ps at ss
-XCBP2 BP TBP2 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=4 $ binary bank unit, one FTRIM step stays under 1.7% of f0
+XCBP2 BP TBP2 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=4 mf=4 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM17 TBP2 FTRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 4 switch units, RC per unit under 20 ps at ss
-XCBP3 BP TBP3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=8 $ binary bank unit, one FTRIM step stays under 1.7% of f0
+XCBP3 BP TBP3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=8 mf=8 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM18 TBP3 FTRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ 8 switch units, RC per unit under 20 ps at ss
-XCBP4 BP TBP4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=16 $ binary bank unit, one FTRIM step stays under 1.7% of f0
+XCBP4 BP TBP4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=16 mf=16 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM19 TBP4 FTRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=22.4 l=0.15 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ 16 switch units, RC per unit under 20 ps at ss
-XCBP5 BP TBP5 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=32 $ binary bank unit, one FTRIM step stays under 1.7% of f0
+XCBP5 BP TBP5 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=32 mf=32 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM20 TBP5 FTRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=44.8 l=0.15 ad=12.992 as=12.992 pd=90.18 ps=90.18 $ 32 switch units, RC per unit under 20 ps at ss
 
 * trim bank on BN
-XCBN0 BN TBN0 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=1 $ binary bank unit, one FTRIM step stays under 1.7% of f0
+XCBN0 BN TBN0 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=1 mf=1 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM21 TBN0 FTRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ one switch unit, RC per unit under 20 ps at ss
-XCBN1 BN TBN1 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=2 $ binary bank unit, one FTRIM step stays under 1.7% of f0
+XCBN1 BN TBN1 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=2 mf=2 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM22 TBN1 FTRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 2 switch units, RC per unit under 20 ps at ss
-XCBN2 BN TBN2 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=4 $ binary bank unit, one FTRIM step stays under 1.7% of f0
+XCBN2 BN TBN2 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=4 mf=4 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM23 TBN2 FTRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 4 switch units, RC per unit under 20 ps at ss
-XCBN3 BN TBN3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=8 $ binary bank unit, one FTRIM step stays under 1.7% of f0
+XCBN3 BN TBN3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=8 mf=8 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM24 TBN3 FTRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ 8 switch units, RC per unit under 20 ps at ss
-XCBN4 BN TBN4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=16 $ binary bank unit, one FTRIM step stays under 1.7% of f0
+XCBN4 BN TBN4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=16 mf=16 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM25 TBN4 FTRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=22.4 l=0.15 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ 16 switch units, RC per unit under 20 ps at ss
-XCBN5 BN TBN5 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=32 $ binary bank unit, one FTRIM step stays under 1.7% of f0
+XCBN5 BN TBN5 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=32 mf=32 $ binary bank unit, one FTRIM step stays under 1.7% of f0
 XM26 TBN5 FTRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=44.8 l=0.15 ad=12.992 as=12.992 pd=90.18 ps=90.18 $ 32 switch units, RC per unit under 20 ps at ss
 
 * reset switches
@@ -88,8 +103,7 @@ CWAP AP VSS 40f $ estimated wire
 CWAN AN VSS 40f $ estimated wire
 CWBP BP VSS 40f $ estimated wire
 CWBN BN VSS 40f $ estimated wire
-CWVBN VBN VSS 100f $ estimated wire
-CWVBNC VBNC VSS 100f $ estimated wire
+CWVBT VBT VSS 100f $ estimated wire
 CWVBP VBP VSS 100f $ estimated wire
 CWVBPC VBPC VSS 100f $ estimated wire
 CWVCM VCM VSS 100f $ estimated wire
