@@ -98,13 +98,4 @@ XM30 AN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XM31 BP PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds an undriven node at VSS in power-down
 XM32 BN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds an undriven node at VSS in power-down
 
-* wire loads
-CWAP AP VSS 40f $ estimated wire
-CWAN AN VSS 40f $ estimated wire
-CWBP BP VSS 40f $ estimated wire
-CWBN BN VSS 40f $ estimated wire
-CWVBT VBT VSS 100f $ estimated wire
-CWVBP VBP VSS 100f $ estimated wire
-CWVBPC VBPC VSS 100f $ estimated wire
-CWVCM VCM VSS 100f $ estimated wire
 .ends resonator
