@@ -57,6 +57,9 @@ save AP AN BP BN VHIGH
 op
 let high = v(VHIGH)
 set high = "$&high"
+let node_a_cm_v = (v(AP) + v(AN))/2
+let node_b_cm_v = (v(BP) + v(BN))/2
+print node_a_cm_v node_b_cm_v
 
 * FTRIM = 0, the least node capacitance
 alter vinja ac = 1

@@ -67,3 +67,88 @@ def symbol_charges(time, current, start, period, symbols, reference=0.0):
     rise = float(np.mean(charges[rising]))
     fall = float(np.mean(charges[falling]))
     return SymbolCharges(rise, fall, mismatch(rise, fall), int(rising.size), int(falling.size))
+
+
+@dataclass
+class EdgeCharges:
+    """Mean window charge for each pair of previous and present symbol, and what follows from them.
+
+    plus and minus are windows that repeat the symbol before them, rise and fall those that change
+    it. The offset is the static share that both steady symbols carry alike, and unit is half the
+    difference of the steady symbols. Each excess is what a transition adds to its window over the
+    steady symbol it ends on, so a pure delay gives excesses of equal size and opposite sign.
+    """
+
+    plus: float
+    minus: float
+    rise: float
+    fall: float
+    offset: float
+    unit: float
+    rise_excess: float
+    fall_excess: float
+    asymmetry: float
+    spread: float
+    counts: tuple
+
+
+def edge_charges(time, current, start, period, symbols, reference=0.0):
+    """Split the window charges of a symbol sequence into steady symbols and transitions.
+
+    symbols[k] is the symbol in the clock window that starts at start + k * period, and the
+    first window has no known predecessor, so it is left out. asymmetry is the sum of the two
+    excesses over unit: the charge that every transition pair leaves behind, as a fraction of a
+    symbol. spread is the largest departure of any window from the mean of its class over unit,
+    which is large when a transition's effect outlasts its window.
+    """
+    symbols = np.asarray(symbols)
+    if symbols.ndim != 1 or not set(np.unique(symbols).tolist()) <= {-1, 1}:
+        raise ValueError("symbols must be a 1-D sequence of -1 and +1")
+    charges = clock_charges(time, current, start, period, symbols.size, reference)
+    previous, present, charges = symbols[:-1], symbols[1:], charges[1:]
+
+    # group windows by their symbol and the one before
+    classes = {
+        "plus": (previous == 1) & (present == 1),
+        "minus": (previous == -1) & (present == -1),
+        "rise": (previous == -1) & (present == 1),
+        "fall": (previous == 1) & (present == -1),
+    }
+    empty = [name for name, members in classes.items() if not np.any(members)]
+    if empty:
+        raise ValueError(f"sequence has no {' or '.join(empty)} window")
+    means = {name: float(np.mean(charges[members])) for name, members in classes.items()}
+
+    # derive the unit, offset and excesses
+    unit = (means["plus"] - means["minus"]) / 2
+    if unit <= 0:
+        raise ValueError(f"steady symbols have the wrong sign: +1 {means['plus']:.4g} C, -1 {means['minus']:.4g} C")
+    if means["rise"] <= means["fall"]:
+        raise ValueError(f"transitions have the wrong sign: rise {means['rise']:.4g} C, fall {means['fall']:.4g} C")
+    rise_excess = means["rise"] - means["plus"]
+    fall_excess = means["fall"] - means["minus"]
+    spread = max(float(np.max(np.abs(charges[members] - means[name]))) for name, members in classes.items()) / unit
+    counts = tuple(int(np.count_nonzero(classes[name])) for name in ("plus", "minus", "rise", "fall"))
+    return EdgeCharges(
+        plus=means["plus"],
+        minus=means["minus"],
+        rise=means["rise"],
+        fall=means["fall"],
+        offset=(means["plus"] + means["minus"]) / 2,
+        unit=unit,
+        rise_excess=rise_excess,
+        fall_excess=fall_excess,
+        asymmetry=(rise_excess + fall_excess) / unit,
+        spread=spread,
+        counts=counts,
+    )
+
+
+def crossings(time, signal, level, rising):
+    """Interpolated times at which signal passes level in one direction."""
+    time, signal = _check(time, signal)
+    above = signal > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from kaybandpass.dac import charge, clock_charges, mismatch, symbol_charges
+from kaybandpass.dac import charge, clock_charges, crossings, edge_charges, mismatch, symbol_charges
 
 PERIOD = 1 / 42.8e6
 CURRENT = 10e-6
@@ -75,3 +75,63 @@ def test_wrong_sign_and_bad_windows_fail():
         clock_charges(time, current, 0.0, PERIOD, SYMBOLS.size + 1)
     with pytest.raises(ValueError):
         symbol_charges(time, current, 0.0, PERIOD, np.ones(SYMBOLS.size, dtype=int))
+
+
+def test_edge_charges_known_answer():
+    time, current = dac_current(SYMBOLS, 450e-12, 300e-12)
+    offset = 0.2e-6
+    result = edge_charges(time, current + offset, 0.0, PERIOD, SYMBOLS)
+    print(f"edges: rise excess {result.rise_excess:.4e} C, fall excess {result.fall_excess:.4e} C, "
+          f"asymmetry {result.asymmetry:.4%}")
+    assert result.unit == pytest.approx(CURRENT * PERIOD, rel=1e-6)
+    assert result.offset == pytest.approx(offset * PERIOD, rel=1e-4)
+    assert result.rise_excess == pytest.approx(-2 * CURRENT * 450e-12, rel=1e-3)
+    assert result.fall_excess == pytest.approx(2 * CURRENT * 300e-12, rel=1e-3)
+    assert result.asymmetry == pytest.approx(2 * (300e-12 - 450e-12) / PERIOD, rel=1e-3)
+    assert result.spread < 1e-6
+    assert result.counts == (3, 2, 4, 4)
+
+
+def test_edge_charges_ignore_a_common_delay():
+    time, current = dac_current(SYMBOLS, 400e-12, 400e-12)
+    assert abs(edge_charges(time, current, 0.0, PERIOD, SYMBOLS).asymmetry) < 1e-6
+
+
+def test_edge_charges_swapped_edges_change_sign():
+    time, current = dac_current(SYMBOLS, 450e-12, 300e-12)
+    late_rise = edge_charges(time, current, 0.0, PERIOD, SYMBOLS).asymmetry
+    time, current = dac_current(SYMBOLS, 300e-12, 450e-12)
+    late_fall = edge_charges(time, current, 0.0, PERIOD, SYMBOLS).asymmetry
+    assert late_rise < -0.01 and late_fall == pytest.approx(-late_rise, rel=1e-3)
+
+
+def test_edge_charges_show_a_long_tail():
+    time, current = dac_current(SYMBOLS, 300e-12, 300e-12)
+    # each transition leaves a 10 ns decay that reaches into the next window
+    tail = np.zeros_like(current)
+    for index in range(1, SYMBOLS.size):
+        if SYMBOLS[index] != SYMBOLS[index - 1]:
+            after = time >= index * PERIOD
+            tail[after] += 0.3 * CURRENT * SYMBOLS[index] * np.exp(-(time[after] - index * PERIOD) / 10e-9)
+    assert edge_charges(time, current + tail, 0.0, PERIOD, SYMBOLS).spread > 0.003
+
+
+def test_edge_charges_refuse_garbled_input():
+    time, current = dac_current(SYMBOLS, 300e-12, 300e-12)
+    with pytest.raises(ValueError):
+        edge_charges(time, current, 0.0, PERIOD, np.array([-1, 1] * 7))
+    with pytest.raises(ValueError):
+        edge_charges(time, -current, 0.0, PERIOD, SYMBOLS)
+    with pytest.raises(ValueError):
+        edge_charges(time, current, 0.0, PERIOD, np.where(SYMBOLS > 0, 1, 0))
+    broken = current.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError):
+        edge_charges(time, broken, 0.0, PERIOD, SYMBOLS)
+
+
+def test_crossings_of_a_ramp():
+    time = np.linspace(0, 4e-9, 401)
+    signal = np.interp(time, [0, 1e-9, 2e-9, 3e-9, 4e-9], [0, 0, 1, 1, 0])
+    assert crossings(time, signal, 0.5, rising=True) == pytest.approx([1.5e-9])
+    assert crossings(time, signal, 0.5, rising=False) == pytest.approx([3.5e-9])
