@@ -8,18 +8,30 @@ conditions = Conditions()
 resonator = LoadedResonator(conditions)
 result = search(resonator)
 
-# Q against QTRIM at the chosen FTRIM
+# Q against QTRIM at the chosen FTRIM and the corner's supply
 print("Q against QTRIM", flush=True)
 inverse_q = []
 for code in range(2**QTRIM_BITS):
-    _, q = resonator.measure(result.ftrim, code)
+    _, q = resonator.measure(result.ftrim, code, conditions.vdd)
     inverse_q.append(float("nan") if q is None else 1 / q)
     print(f"q_at_qtrim_{code} = {q if q is not None else float('nan'):.4g}")
 monotonic = all(later < earlier for earlier, later in zip(inverse_q, inverse_q[1:]))
 print(f"qtrim_monotonic = {int(monotonic)}")
 
+# 1/Q at both supply ends for the chosen and neighbouring QTRIM codes
+for code in (result.qtrim - 1, result.qtrim, result.qtrim + 1):
+    if not 0 <= code < 2**QTRIM_BITS:
+        continue
+    ends = []
+    for volts in SUPPLY_RANGE_V:
+        _, q = resonator.measure(result.ftrim, code, volts)
+        ends.append(f"{1 / q:.5f}" if q else "none")
+    mark = " (chosen)" if code == result.qtrim else ""
+    print(f"  QTRIM {code}{mark}: 1/Q {ends[0]} at {SUPPLY_RANGE_V[0]:g} V, {ends[1]} at {SUPPLY_RANGE_V[1]:g} V",
+          flush=True)
+
 # Hold the codes and check ac and ringing over the supply range
-from_ac, from_ringing = [], []
+from_ac, from_ringing, f0_at = [], [], {}
 for volts in sorted({conditions.vdd, *SUPPLY_RANGE_V}):
     resonator.set_supply(volts)
     resonator.set_codes(result.ftrim, result.qtrim)
@@ -30,6 +42,12 @@ for volts in sorted({conditions.vdd, *SUPPLY_RANGE_V}):
           f"ringing f0 {ringing.f0_hz / 1e6:.4f} MHz, Q {ringing.q:.1f}", flush=True)
     from_ac.append((found.f0_hz, found.q))
     from_ringing.append((ringing.f0_hz, ringing.q))
+    f0_at[volts] = found.f0_hz
+
+# Drift left with the codes held
+low, high = SUPPLY_RANGE_V
+drift = (f0_at[high] - f0_at[low]) / F0_HZ / (high - low) * 100
+print(f"f0_drift_pct_per_v = {drift:.3f}")
 
 # Report the worst over the supply range
 worst = trim.worst_case(from_ac, F0_HZ)

@@ -14,11 +14,6 @@ from kaybandpass.ngspice import NgSpice  # noqa: E402
 
 F0_HZ = 10.7e6
 SUPPLY_RANGE_V = (1.71, 1.89)
-NOMINAL_SUPPLY_V = 1.8
-
-# f0 rises by about 3%/V of supply with the codes held, so a trim at one end of the range aims
-# at the value that centres the drift over the range
-F0_SUPPLY_COEFFICIENT = 0.03
 FTRIM_BITS = 6
 QTRIM_BITS = 4
 
@@ -128,23 +123,30 @@ class LoadedResonator:
         keep = time >= RINGING_FROM_S
         return resonance.ringing(time[keep], signal[keep])
 
-    def measure(self, ftrim, qtrim):
+    def measure(self, ftrim, qtrim, volts=None):
+        if volts is not None and volts != self.supply:
+            self.set_supply(volts)
         self.set_codes(ftrim, qtrim)
         try:
             found = self.ac()
         except resonance.ResonanceError as error:
-            print(f"  FTRIM={ftrim:2d} QTRIM={qtrim:2d}: no resonance ({error})", flush=True)
+            print(f"  FTRIM {ftrim:2d}, QTRIM {qtrim:2d} at {self.supply:g} V: no resonance ({error})", flush=True)
             return None, None
-        print(f"  FTRIM={ftrim:2d} QTRIM={qtrim:2d}: f0 {found.f0_hz / 1e6:.4f} MHz, Q {found.q:.1f}", flush=True)
+        print(f"  FTRIM {ftrim:2d}, QTRIM {qtrim:2d} at {self.supply:g} V: f0 {found.f0_hz / 1e6:.4f} MHz, "
+              f"Q {found.q:.1f}", flush=True)
         return found.f0_hz, found.q
 
 
 def search(resonator):
-    """Run the trim search at the present supply and return its result."""
-    target = F0_HZ * (1 + F0_SUPPLY_COEFFICIENT * (resonator.supply - NOMINAL_SUPPLY_V))
-    print(f"trim search at {resonator.conditions}, f0 target {target / 1e6:.4f} MHz", flush=True)
-    result = trim.search(resonator.measure, f_target=target)
-    print(f"chosen FTRIM={result.ftrim} QTRIM={result.qtrim} after {result.rounds} rounds, "
-          f"{result.measurements} points", flush=True)
+    """Run the trim search at the corner's supply, with Q and f0 judged over the supply range."""
+    supply = resonator.conditions.vdd
+    print(f"trim search at {resonator.conditions}, supply ends {SUPPLY_RANGE_V[0]:g} and {SUPPLY_RANGE_V[1]:g} V",
+          flush=True)
+    result = trim.search(resonator.measure, supply, SUPPLY_RANGE_V, f_target=F0_HZ)
+    least, greatest = result.inverse_q_span
+    print(f"chosen FTRIM {result.ftrim}, QTRIM {result.qtrim} after {result.rounds} rounds, "
+          f"{result.measurements} points: worst f0 error {result.worst_f0_error * 100:.3f}%, "
+          f"1/Q from {least:.5f} to {greatest:.5f}", flush=True)
+    resonator.set_supply(supply)
     resonator.set_codes(result.ftrim, result.qtrim)
     return result

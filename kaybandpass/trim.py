@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 F_TARGET_HZ = 10.7e6
 Q_TARGET = 170.0
+Q_FLOOR = 60.0
 FTRIM_CODES = 64
 QTRIM_CODES = 16
 MAX_ROUNDS = 6
@@ -19,6 +20,8 @@ class TrimResult:
     qtrim: int
     f0_hz: float
     q: float
+    worst_f0_error: float
+    inverse_q_span: tuple
     rounds: int
     measurements: int
 
@@ -34,7 +37,7 @@ def is_stable(q):
     return q is not None and q > 0
 
 
-def _last_below(codes, value, target):
+def _first_at_or_below(codes, value, target):
     """First code whose value is at or below target, for a value that falls as the code rises."""
     low, high = 0, codes
     while low < high:
@@ -46,39 +49,55 @@ def _last_below(codes, value, target):
     return low
 
 
-def search(measure, f_target=F_TARGET_HZ, q_target=Q_TARGET, ftrim_codes=FTRIM_CODES,
-           qtrim_codes=QTRIM_CODES, max_rounds=MAX_ROUNDS, start=(None, 0)):
-    """Choose FTRIM and QTRIM for a resonator whose measure(ftrim, qtrim) returns (f0_hz, q).
+def search(measure, supply, ends, f_target=F_TARGET_HZ, q_target=Q_TARGET, q_floor=Q_FLOOR,
+           ftrim_codes=FTRIM_CODES, qtrim_codes=QTRIM_CODES, max_rounds=MAX_ROUNDS, start=(None, 0)):
+    """Choose FTRIM and QTRIM for a resonator whose measure(ftrim, qtrim, volts) returns (f0_hz, q).
 
     f0 must fall as FTRIM rises and 1/Q must fall as QTRIM rises. q is None or negative for a
-    point that is not stable. FTRIM is set closest to f_target, then QTRIM to the stable code
-    whose 1/Q is closest to 1/q_target, and both repeat until neither changes.
+    point that is not stable. FTRIM is found at the corner's supply. QTRIM is chosen on the span
+    of 1/Q over the two supply ends: the least 1/Q nearest 1/q_target, with the greatest at most
+    1/q_floor. Both repeat until neither changes. Then FTRIM and its two neighbours are compared
+    at the supply ends and the corner's supply, and the code whose worst f0 error is least is kept.
     """
     cache = {}
+    supplies = sorted({supply, *ends})
 
-    def point(ftrim, qtrim):
-        if (ftrim, qtrim) not in cache:
-            f0, q = measure(ftrim, qtrim)
+    def point(ftrim, qtrim, volts):
+        key = (ftrim, qtrim, volts)
+        if key not in cache:
+            f0, q = measure(ftrim, qtrim, volts)
             if f0 is None or not f0 > 0:
-                raise TrimError(f"no f0 measured at FTRIM={ftrim} QTRIM={qtrim}")
-            cache[ftrim, qtrim] = (float(f0), None if q is None else float(q))
-        return cache[ftrim, qtrim]
+                raise TrimError(f"no f0 measured at FTRIM={ftrim} QTRIM={qtrim}, {volts:g} V")
+            cache[key] = (float(f0), None if q is None else float(q))
+        return cache[key]
 
-    def inverse_q(ftrim, qtrim):
-        q = point(ftrim, qtrim)[1]
+    def inverse_q(ftrim, qtrim, volts):
+        q = point(ftrim, qtrim, volts)[1]
         return 1 / q if is_stable(q) else float("-inf")
 
+    def span(ftrim, qtrim):
+        values = [inverse_q(ftrim, qtrim, volts) for volts in ends]
+        return min(values), max(values)
+
+    def acceptable(ftrim, qtrim):
+        least, greatest = span(ftrim, qtrim)
+        return least > 0 and greatest <= 1 / q_floor
+
     def best_ftrim(qtrim):
-        code = _last_below(ftrim_codes, lambda ftrim: point(ftrim, qtrim)[0], f_target)
+        code = _first_at_or_below(ftrim_codes, lambda ftrim: point(ftrim, qtrim, supply)[0], f_target)
         candidates = [c for c in (code - 1, code) if 0 <= c < ftrim_codes]
-        return min(candidates, key=lambda c: (abs(point(c, qtrim)[0] - f_target), c))
+        return min(candidates, key=lambda c: (abs(point(c, qtrim, supply)[0] - f_target), c))
 
     def best_qtrim(ftrim):
-        code = _last_below(qtrim_codes, lambda qtrim: inverse_q(ftrim, qtrim), 1 / q_target)
-        candidates = [c for c in (code - 1, code) if 0 <= c < qtrim_codes and is_stable(point(ftrim, c)[1])]
+        code = _first_at_or_below(qtrim_codes, lambda qtrim: span(ftrim, qtrim)[0], 1 / q_target)
+        candidates = [c for c in range(code - 2, code + 2) if 0 <= c < qtrim_codes and acceptable(ftrim, c)]
         if not candidates:
-            raise TrimError(f"no stable QTRIM code at FTRIM={ftrim}")
-        return min(candidates, key=lambda c: (abs(inverse_q(ftrim, c) - 1 / q_target), c))
+            raise TrimError(f"no QTRIM code keeps 1/Q between 0 and 1/{q_floor:g} over the supply range "
+                            f"at FTRIM={ftrim}")
+        return min(candidates, key=lambda c: (abs(span(ftrim, c)[0] - 1 / q_target), c))
+
+    def worst_error(ftrim, qtrim):
+        return max(abs(point(ftrim, qtrim, volts)[0] / f_target - 1) for volts in supplies)
 
     ftrim, qtrim = start
     if ftrim is None:
@@ -86,12 +105,18 @@ def search(measure, f_target=F_TARGET_HZ, q_target=Q_TARGET, ftrim_codes=FTRIM_C
     for round_number in range(1, max_rounds + 1):
         new_ftrim = best_ftrim(qtrim)
         new_qtrim = best_qtrim(new_ftrim)
-        changed = (new_ftrim, new_qtrim) != (ftrim, qtrim)
+        if (new_ftrim, new_qtrim) == (ftrim, qtrim):
+            break
         ftrim, qtrim = new_ftrim, new_qtrim
-        if not changed:
-            f0, q = point(ftrim, qtrim)
-            return TrimResult(ftrim, qtrim, f0, q, round_number, len(cache))
-    raise TrimError(f"trim did not settle in {max_rounds} rounds (last FTRIM={ftrim} QTRIM={qtrim})")
+    else:
+        raise TrimError(f"trim did not settle in {max_rounds} rounds (last FTRIM={ftrim} QTRIM={qtrim})")
+
+    # Keep the neighbour whose worst error over the supply range is least
+    neighbours = [c for c in (ftrim - 1, ftrim, ftrim + 1) if 0 <= c < ftrim_codes and acceptable(c, qtrim)]
+    ftrim = min(neighbours, key=lambda c: (worst_error(c, qtrim), abs(c - ftrim)))
+    f0, q = point(ftrim, qtrim, supply)
+    return TrimResult(ftrim, qtrim, f0, q, worst_error(ftrim, qtrim), span(ftrim, qtrim), round_number,
+                      len(cache))
 
 
 def worst_case(results, f_target=F_TARGET_HZ):
