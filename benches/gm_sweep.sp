@@ -11,7 +11,7 @@ IREF VDDA IBIAS 10u
 XBIAS VDDA VSS PD IBIAS VBN VBNC VBT VBP VBPC VCM bias
 XINV PDB PD VDDA VSS inverter_bench
 
-* input through 200 ohm a side, 1.0 V common mode
+* input through 200 ohm a side, at the common mode that the cell's own loop gives its output, as in the gyrator
 VCMI vcmi 0 1.0
 EDP vinp_src vcmi vd 0 0.5
 EDN vinn_src vcmi vd 0 -0.5
@@ -45,7 +45,15 @@ XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps
 
 .control
 set num_threads=1
-save i(VOUT) @m.xdut.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm4.msky130_fd_pr__nfet_01v8[id]
+save i(VOUT) OUTP @m.xdut.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm4.msky130_fd_pr__nfet_01v8[id]
+op
+let node_cm_v = v(OUTP)
+print node_cm_v
+alter VCMI dc = $&node_cm_v
+op
+let node_cm_v = v(OUTP)
+print node_cm_v
+alter VCMI dc = $&node_cm_v
 dc VD -0.6 0.6 0.01
 let iout = i(VOUT)
 let g = deriv(iout)
