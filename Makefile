@@ -5,7 +5,7 @@ CONFIG := signoff/kaybandpass.toml
 TYPICAL_RUN := build/signoff/kaybandpass.sim.modulator/spec/modulator/tt
 export TMPDIR := /tmp
 
-.PHONY: all setup build sequencer typical test signoff check clean
+.PHONY: all setup build sequencer typical test signoff check crossings clean
 
 all: build
 
@@ -46,6 +46,10 @@ check: setup build test
 	echo "== open items (signoff/pending)"; \
 	grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'; \
 	exit $$status
+
+# crossings of the supply, temperature and passive ranges, outside CI
+crossings: setup build
+	signoff run crossings/crossings.toml
 
 clean:
 	rm -rf build
