@@ -28,7 +28,7 @@ cdout dout 0 50f
 
 .control
 set num_threads=1
-save v(out)
+save v(out) v(inp) v(inn) v(vdd)
 let trip = vector(2)
 let pass = 0
 while pass < 2
@@ -68,5 +68,24 @@ let offset_mv = 1000 * (trip[0] + trip[1]) / 2
 let hysteresis_mv = 1000 * abs(trip[0] - trip[1])
 print offset_mv
 print hysteresis_mv
+
+* decide 1 mV past the trip point after a -20 mV decision, on the clock edge at 72.09 ns
+let overdrive = trip[1] + 1m
+alterparam vpre = -20m
+alterparam vin = $&overdrive
+reset
+tran 10p 82.6n 0 20p
+let half = v(vdd)[0] / 2
+meas tran decided when v(out)=$&half rise=1 from=72n
+let decision_ns = (decided - 72.19n) * 1e9
+print decision_ns
+
+* kick on the input nodes through the 1 kohm source during that decision
+let input = v(inp) - v(inn)
+meas tran before find input at=72n
+meas tran kick_low min input from=72n to=74n
+meas tran kick_high max input from=72n to=74n
+let kick_mv = 1000 * max(abs(kick_high - before), abs(kick_low - before))
+print kick_mv
 .endc
 .end
