@@ -1,4 +1,4 @@
-* Common-mode reference offset between the two loops on node A
+* Current exchanged between the two common-mode loops on node A
 .include ../cells/bias.spice
 .include ../cells/gm_cell.spice
 .include ../cells/q_cell.spice
@@ -20,10 +20,8 @@ VINN vinn_src 0 1.0
 RINP vinp_src VINP 200
 RINN vinn_src VINN 200
 
-* The input cell gets a reference 15 mV high. This is an estimated 3-sigma offset between two cells' loops, from the
-* sense pair and its tail units.
-VOFS VCMX VCM 0
-XGIN VDDA VSS PDB VINP VINN AP AN AP AN GINP GINN VBT VBPC VCMX gm_cell
+* cells wired as in the resonator; mismatch alone sets the offset between the two loops on node A
+XGIN VDDA VSS PDB VINP VINN AP AN AP AN GINP GINN VBT VBPC VCM gm_cell
 XRGIN1 GINP GINN VSS sky130_fd_pr__res_high_po_0p69 l=68
 XRGIN2 GINP GINN VSS sky130_fd_pr__res_high_po_0p69 l=68
 XRGIN3 GINP GINN VSS sky130_fd_pr__res_high_po_0p69 l=68
@@ -44,39 +42,15 @@ XQ VDDA VSS BP BN BP BN VDDD 0 0 VDDD VBT VBP VBPC q_cell
 set num_threads=1
 op
 
-* loads and tail before the offset
-let inp0 = @m.xgin.xm5.msky130_fd_pr__pfet_01v8_lvt[id]
-let inn0 = @m.xgin.xm6.msky130_fd_pr__pfet_01v8_lvt[id]
-let bap0 = @m.xgba.xm5.msky130_fd_pr__pfet_01v8_lvt[id]
-let ban0 = @m.xgba.xm6.msky130_fd_pr__pfet_01v8_lvt[id]
-let tail0 = @m.xgin.xm3.msky130_fd_pr__nfet_01v8[id]
-let vcm0 = (v(AP) + v(AN))/2
-set inp0 = "$&inp0"
-set inn0 = "$&inn0"
-set bap0 = "$&bap0"
-set ban0 = "$&ban0"
-set tail0 = "$&tail0"
-set vcm0 = "$&vcm0"
-
-* apply the offset
-alter VOFS dc = 0.015
-op
-let dinp = abs(@m.xgin.xm5.msky130_fd_pr__pfet_01v8_lvt[id] - $inp0)
-let dinn = abs(@m.xgin.xm6.msky130_fd_pr__pfet_01v8_lvt[id] - $inn0)
-let dbap = abs(@m.xgba.xm5.msky130_fd_pr__pfet_01v8_lvt[id] - $bap0)
-let dban = abs(@m.xgba.xm6.msky130_fd_pr__pfet_01v8_lvt[id] - $ban0)
-let worst = dinp
-if dinn > worst
-  let worst = dinn
-end
-if dbap > worst
-  let worst = dbap
-end
-if dban > worst
-  let worst = dban
-end
-let shift_pct = 100*worst/$tail0
-let node_shift_mv = 1000*((v(AP) + v(AN))/2 - $vcm0)
-print shift_pct node_shift_mv
+* each cell's loads less its tails is the current it pushes into the other cell on the node
+let tail = @m.xgin.xm3.msky130_fd_pr__nfet_01v8[id] + @m.xgin.xm4.msky130_fd_pr__nfet_01v8[id]
+let push_in = @m.xgin.xm5.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xgin.xm6.msky130_fd_pr__pfet_01v8_lvt[id] - tail
+let push_ba = @m.xgba.xm5.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xgba.xm6.msky130_fd_pr__pfet_01v8_lvt[id] - @m.xgba.xm3.msky130_fd_pr__nfet_01v8[id] - @m.xgba.xm4.msky130_fd_pr__nfet_01v8[id]
+let push_in_ua = 1e6 * push_in
+let push_ba_ua = 1e6 * push_ba
+let tail_ua = 1e6 * tail
+let shift_pct = 100 * (push_in - push_ba) / 2 / tail
+let node_a_cm_v = (v(AP) + v(AN))/2
+print push_in_ua push_ba_ua tail_ua shift_pct node_a_cm_v
 .endc
 .end
