@@ -25,3 +25,24 @@ at 10.7 MHz x (1 + 0.03 (V - 1.8 V)). At ss and 27 C the search then picks FTRIM
 of 15, and the worst error over the range is -0.79%. The worst case over every corner and
 temperature is now +0.96% at ss and 85 C, where neither neighbouring code does better, so the
 margin there is small. A finer FTRIM step or a Gm with less supply dependence would widen it.
+
+## Where the drift sits
+
+Later scratch runs at tt (FTRIM = 32, QTRIM = 0) moved one supply at a time. Moving only the
+bias block's supply moved f0 by 0.1%/V and only the DAC's and comparator's by 0.2%/V, while
+moving only the resonator's own VDDA gave the whole 3.7%/V. Holding VCM fixed changed nothing,
+and neither did removing the Q cell.
+
+The Gm cell's transconductance does not cause it. The gm_sweep bench at the gyrator's common mode
+reads 98.93 uS at 1.71 V and 98.75 uS at 1.89 V, and a 10.7 MHz ac run gives the same -0.17%.
+The node capacitance falls instead. Node B's differential admittance, measured with the gyrator
+opened at Gm_AB's input, read 1589 fF at 1.71 V and 1574 fF at 1.89 V. Removing one block at a
+time put about -10 fF of that on the DAC's output (its NMOS steering side, whose on switch sits
+in triode with 0.2 V across it), about -10 fF on the input of Gm_BA, and -4 fF on the output of
+Gm_AB. Halving the PMOS cascodes (w = 80, l = 0.5) and removing the input pairs' drain junctions
+left the drift where it was, so the drain junctions are not the cause.
+
+The trim search no longer aims at a typed-in coefficient. It finds FTRIM at the corner's supply
+and keeps whichever of that code and its two neighbours has the least worst error over 1.71 V,
+the corner's supply and 1.89 V. The trim bench prints the drift that is left with the codes held
+(f0_drift_pct_per_v).
