@@ -5,14 +5,14 @@ CONFIG := signoff/kaybandpass.toml
 TYPICAL_RUN := build/signoff/kaybandpass.sim.modulator/spec/modulator/tt
 export TMPDIR := /tmp
 
-.PHONY: all setup build sequencer typical test signoff check crossings clean
+.PHONY: all setup build sequencer layout layout-plot typical test signoff check crossings clean
 
 all: build
 
 setup:
 	bash scripts/setup.sh
 
-build: sequencer
+build: sequencer layout
 
 sequencer: build/cells/sequencer.spice
 
@@ -23,6 +23,21 @@ build/sequencer/sequencer.v: rtl/sequencer.sv scripts/synth_sequencer.tcl
 build/cells/sequencer.spice: build/sequencer/sequencer.v scripts/sequencer_spice.py
 	mkdir -p build/cells
 	$(PYTHON) scripts/sequencer_spice.py
+
+# drawn resonator core, with the kit's PCells in the project's own environment
+LAYOUT_PYTHON := build/venv/bin/python
+
+build/venv/bin/python:
+	$(PYTHON_EXE) -m venv build/venv
+	build/venv/bin/pip install gdsfactory==8.32.2
+
+layout: build/layout/resonator.gds
+
+build/layout/resonator.gds: layout/resonator.py cells/resonator.spice cells/gm_cell.spice cells/q_cell.spice | $(LAYOUT_PYTHON)
+	$(LAYOUT_PYTHON) layout/resonator.py $@
+
+layout-plot: build/layout/resonator.gds | $(LAYOUT_PYTHON)
+	$(LAYOUT_PYTHON) layout/plot.py $< doc/resonator_layout.png
 
 # whole circuit at the typical corner, with its spectrum
 typical: setup build

@@ -29,6 +29,11 @@ RINGING_RUN = "tran 0.25n 4.1u 0 0.25n"
 RINGING_FROM_S = 0.4e-6
 
 
+# ngspice keeps the first definition of a subcircuit, so a cell that signoff hands over in the
+# netlist (extracted or listed) wins over these schematic copies
+LOADED_CELLS = ("resonator", "bias", "dac", "comparator")
+
+
 class Conditions:
     """The corner that signoff hands a command bench."""
 
@@ -63,7 +68,7 @@ class LoadedResonator:
             "* loaded resonator",
             f'.include "{conditions.header}"',
             f'.include "{conditions.netlist}"',
-            f'.include "{ROOT}/cells/resonator.spice"',
+            *[f'.include "{ROOT}/cells/{cell}.spice"' for cell in LOADED_CELLS],
             f'.include "{ROOT}/benches/loaded_resonator.spice"',
             ".end",
         ]

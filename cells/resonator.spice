@@ -1,4 +1,6 @@
 * Gm-C resonator core
+.include gm_cell.spice
+.include q_cell.spice
 .subckt resonator VDDA VSS PD SHORT VINP VINN AP AN BP BN SAP SAN SBP SBN FTRIM0 FTRIM1 FTRIM2 FTRIM3 FTRIM4 FTRIM5
 + QTRIM0 QTRIM1 QTRIM2 QTRIM3 VBT VBP VBPC VCM
 
