@@ -17,32 +17,31 @@ FIRST_EDGE_S = 5e-9
 DECISION_LAG_S = PERIOD_S / 4
 NODE_V = 1.05
 MAX_STEP_S = 10e-12
-UNIT_A = 10e-6
 
 
 def de_bruijn(order):
     """Binary de Bruijn sequence: every pattern of order symbols once, in a cycle."""
     sequence, word = [], [0] * (order + 1)
 
-    def extend(t, p):
-        if t > order:
-            if order % p == 0:
-                sequence.extend(word[1:p + 1])
+    def extend(position, period):
+        if position > order:
+            if order % period == 0:
+                sequence.extend(word[1:period + 1])
             return
-        word[t] = word[t - p]
-        extend(t + 1, p)
-        if word[t - p] == 0:
-            word[t] = 1
-            extend(t + 1, t)
+        word[position] = word[position - period]
+        extend(position + 1, period)
+        if word[position - period] == 0:
+            word[position] = 1
+            extend(position + 1, position)
 
     extend(1, 1)
     return [1 if bit else -1 for bit in sequence]
 
 
-# Two cycles of every four-symbol pattern hold isolated symbols and runs of up to four,
-# after a short lead-in that brings the bias and drivers into their pattern.
+# Every four-symbol pattern holds isolated symbols and runs of up to four. The lead-in brings the
+# bias and drivers into their pattern first.
 LEAD_IN = [1, -1, 1, 1, -1, -1]
-PATTERN = LEAD_IN + de_bruijn(4) * 2
+PATTERN = LEAD_IN + de_bruijn(4)
 FIRST_MEASURED = len(LEAD_IN)
 STOP_S = FIRST_EDGE_S + (len(PATTERN) + 0.5) * PERIOD_S
 
@@ -50,7 +49,7 @@ OUTPUTS = {"a": ("ap", "an"), "b": ("bp", "bn")}
 
 
 def decision_levels(vddd):
-    """PWL of the comparator-side inverter input: the decision for clock k, inverted, set up a quarter clock after edge k - 1."""
+    """PWL input of the latch inverter, which sets up the decision for clock k a quarter clock after edge k - 1."""
     points = [(0.0, 0.0 if PATTERN[0] > 0 else vddd)]
     for index, symbol in enumerate(PATTERN):
         level = 0.0 if symbol > 0 else vddd

@@ -113,6 +113,7 @@ def main():
     # Run the whole circuit
     deck_path = folder / "modulator.sp"
     deck_path.write_text(deck(conditions, result.ftrim, result.qtrim) + "\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     print(f"whole circuit at {conditions}: {LAST_CLOCK} clocks after power-down, tone {F_TONE_HZ / 1e6:.4f} MHz",
           flush=True)
     start = time.process_time()

@@ -9,6 +9,8 @@ import numpy as np
 
 BAND = 0.02
 FINAL_WINDOW_S = 200e-9
+PERIOD_S = 23.364e-9
+STEP_S = 0.1e-9
 RELEASE_S = 5e-9 + 2.5 * 23.364e-9 + 100e-12
 
 # A tail's current moves about 2/Vov of its gate voltage, so 1.5 mV of the tail gate line is
@@ -24,9 +26,14 @@ if not path.is_file():
 table = np.loadtxt(path)
 if table.ndim != 2 or table.shape[1] != 4 or table.shape[0] < 100:
     sys.exit(f"unexpected layout of {path}: {table.shape}")
-time_s = table[:, 0]
-current = np.abs(table[:, 1])
-gate = table[:, 3]
+# Average over one clock, because the DAC and comparator kick the resonator's supply at every
+# edge while the bias itself is steady
+time_s = np.arange(table[0, 0], table[-1, 0], STEP_S)
+window = int(round(PERIOD_S / STEP_S))
+kernel = np.ones(window) / window
+current = np.convolve(np.interp(time_s, table[:, 0], np.abs(table[:, 1])), kernel, mode="same")
+gate = np.convolve(np.interp(time_s, table[:, 0], table[:, 3]), kernel, mode="same")
+time_s, current, gate = time_s[window:-window], current[window:-window], gate[window:-window]
 late = time_s >= time_s[-1] - FINAL_WINDOW_S
 after = time_s > RELEASE_S
 

@@ -1,16 +1,37 @@
 * Two-output current-steering DAC
 .subckt dac VDDA VDDD VSS Q QB VBN VBNC VBP VBPC PD AP AN BP BN
 
-* drive the switches
-* The cross-coupled pair aligns the two gates, which come one stage apart, so both symbols switch alike.
-XI1N gp Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-down, late fall
-XI1P gp Q VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ strong pull-up, early rise, so the switches overlap
-XI2N gn QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as I1
-XI2P gn QB VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as I1
-XI3N gn gp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross pair near driver strength
-XI3P gn gp VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross pair near driver strength
-XI4N gp gn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as I3
-XI4P gp gn VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as I3
+* balance the flip-flop's outputs
+* Q drives the flip-flop's own QB and DOUT inverters, so QB is loaded up to match. With equal
+* loads the two QB edges arrive within a few picoseconds of each other at every corner.
+XC1 QB VSS sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58 m=1 $ evens the loads on Q and QB
+
+* order the driver edges
+* The NAND pair lets u rise before d falls and d rise before u falls, so the gate drivers below
+* never fight. Both symbols then start on a QB edge. The rise takes one stage more than the fall,
+* and the slow stack in the u pull-down makes up for it.
+XU1 u QB VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ sets the rise path, balanced against XU3
+XU2 u d VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch feedback
+XU3 u QB xu VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ slow stack, delays the fall path
+XU4 xu d VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ as XU3
+XD1 d Q VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Q leads QB, so its speed does not matter
+XD2 d u VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch feedback
+XD3 d Q xd VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast stack, d falls soon after u rises
+XD4 xd u VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XD3
+
+* swing the switch gates between VDDD and VL
+* Each gate is pulled up by one PMOS and down by another to VL, which sits near the tail node, so
+* the off switch is just off. The rising gate passes the falling one near 1.4 V with both switches
+* on, and the tail node holds.
+XG1 gp u VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two switch gates
+XG2 gp d VL VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XG1
+XG3 gn d VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XG1
+XG4 gn u VL VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XG1
+
+* low gate level
+XL1 VL VL VDDD VDDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, puts VL one PMOS gate drop under VDDD
+XL2 VL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 2 uA, off in power-down
+XL3 VL VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1 $ holds VL while the gates dump their charge
 
 * tail of output A
 XMA1 sa1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit

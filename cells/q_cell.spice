@@ -22,8 +22,8 @@ XR13 R6 S2 VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR1
 XR14 R6 S2 VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR1
 
 * constant tails
-XM3 S1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 7.5 uA, three quarters of a bias unit
-XM4 S2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 7.5 uA, three quarters of a bias unit
+XM3 S1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=1 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ 7.5 uA, three quarters of a bias unit at its narrow width
+XM4 S2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=1 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ 7.5 uA, three quarters of a bias unit at its narrow width
 
 * folding sources
 XM5 XP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 15 uA, twice the pair side

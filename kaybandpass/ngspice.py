@@ -61,7 +61,10 @@ class NgSpice:
             cls._library = self._open(library)
         cls._instance = self
         self._lib = cls._library
-        self.command("set num_threads=1")
+        # Match the start-up that signoff gives its own runs: one thread, HSPICE-style parsing of the
+        # kit's models, and no stop on a BSIM4 bin check at -40 C
+        for setting in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"):
+            self.command(setting)
 
     @classmethod
     def _open(cls, library):

@@ -28,6 +28,8 @@ MAX_FINGER_W = 40.0
 TAP_EVERY = 20.0
 TRACK = 0.6
 TRUNK = 0.8
+RISER = 1.2
+NODE_PITCH = 6.0
 UNIT = 3.95
 
 
@@ -88,6 +90,7 @@ layout.dbu = 0.001
 sky130()
 top = layout.create_cell("resonator")
 LAYER = {name: layout.layer(*ld) for name, ld in LAYERS.items()}
+array = layout.create_cell("array")
 
 
 def box(cell, layer, x1, y1, x2, y2):
@@ -127,20 +130,22 @@ def via3(cell, x, y):
 pcells = {}
 
 
-def device_cell(kind, model, w, l):
-    key = (kind, model, w, l)
+def device_cell(kind, model, w, l, nf=1):
+    key = (kind, model, w, l, nf)
     if key not in pcells:
         if kind == "res":
             params = {"type": model, "len": l - 0.12, "w": w, "gr": 0}
             cell = layout.create_cell("res_poly", "skywater130", params)
         else:
-            params = {"type": model, "w": w, "l": l, "nf": 1, "bulk": "None", "gate_con_pos": "top"}
+            params = {"type": model, "w": w, "l": l, "nf": nf, "bulk": "None", "gate_con_pos": "top"}
             cell = layout.create_cell(kind, "skywater130", params)
         index = layout.convert_cell_to_static(cell.cell_index())
         static = layout.cell(index)
         if static.bbox().area() == 0:
             raise SystemExit("PCell failed: %s %s w=%s l=%s" % (kind, model, w, l))
         static.name = "%s_w%s_l%s" % (model.replace("sky130_fd_pr__", ""), str(w).replace(".", "p"), str(l).replace(".", "p"))
+        if nf > 1:
+            static.name += "_nf%d" % nf
         pcells[key] = static
     return pcells[key]
 
@@ -149,7 +154,7 @@ def place(cell, child, x, y):
     cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
 
 
-# Connections that leave a block, as (net, layer, y, x_right), and every device drawn
+# Connections that go on to the channel, as (net, layer, y, x_right), and every device drawn
 exits = []
 placed = set()
 
@@ -166,23 +171,41 @@ def fingers_of(name, count=None):
     return [(name, width)] * count, count
 
 
-def centroid(names, count=2):
-    """Interleave matched devices as ABCD DCBA, count fingers each."""
+def centroid(names, count=2, paired=False):
+    """Interleave matched devices as ABCD DCBA, count fingers each; paired gives AABB BBAA."""
     per_device = max(count, *(fingers_of(n)[1] for n in names))
     if per_device > 1:
         per_device += per_device % 2
     fingers = {n: fingers_of(n, per_device)[0][0] for n in names}
     order = []
-    for i in range(per_device):
-        order += names if i % 2 == 0 else names[::-1]
+    if paired and per_device % 4 == 0:
+        for i in range(per_device // 2):
+            order += [n for n in (names if i % 2 == 0 else names[::-1]) for _ in range(2)]
+    else:
+        for i in range(per_device):
+            order += names if i % 2 == 0 else names[::-1]
     return [fingers[n] for n in order]
 
 
-def single(*names):
+def single(*names, count=None):
     result = []
     for n in names:
-        result += fingers_of(n)[0]
+        result += fingers_of(n, count)[0]
     return result
+
+
+def shared(fingers, middle):
+    """Merge neighbouring fingers of one device into two-finger units around a shared middle terminal."""
+    units, index = [], 0
+    while index < len(fingers):
+        finger = fingers[index]
+        if finger is not None and index + 1 < len(fingers) and fingers[index + 1] == finger:
+            units.append((finger[0], finger[1], middle))
+            index += 2
+        else:
+            units.append(finger)
+            index += 1
+    return units
 
 
 def ring(cell, x1, y1, x2, y2, well):
@@ -211,12 +234,12 @@ def tap_column(cell, x, y1, y2, well):
     contact_row(cell, "licon", x, y1 + 0.6, x + 0.5, y2 - 0.6)
 
 
-def tracks_for(nets, y0):
-    return {net: y0 + i * TRACK for i, net in enumerate(nets)}
+def tracks_for(nets, y0, pitch=TRACK):
+    return {net: snap(y0 + i * pitch) for i, net in enumerate(nets)}
 
 
 def draw_tracks(cell, tracks, vias, keep):
-    """Horizontal met2 tracks; a kept track runs on to the channel."""
+    """Horizontal met2 tracks; a kept track runs on to the channel at its left."""
     for net, y in tracks.items():
         xs = vias[net]
         x1, x2 = min(xs) - 0.25, max(xs) + 0.25
@@ -224,75 +247,88 @@ def draw_tracks(cell, tracks, vias, keep):
         for x in xs:
             via1(cell, x, y)
         if net in keep:
-            exits.append((net, "met2", y, x2))
+            exits.append((net, "met2", y, x1))
 
 
-def mos_row(x0, y0, kind, fingers, keep):
-    """One row of single-finger devices between two tap rails, wired to met2 tracks."""
+def mos_row(cell, kind, fingers, pitch=TRACK, gap=0.35, mirror=False):
+    """One ringed row of single-finger devices in its own cell; returns height, width and tracks.
+
+    A None in fingers leaves a wider gap. With mirror, every other finger has its source on the right,
+    so that neighbouring fingers face each other with equal terminals."""
     well = "n" if kind == "pfet" else "p"
     ring_net = "VDDA" if kind == "pfet" else "VSS"
     body_implant = "psdm" if kind == "pfet" else "nsdm"
-    sd_nets, gate_nets = [ring_net], []
-    for name, _ in fingers:
-        d, g, s = DEVICES[name]["nets"][:3]
-        for net in (s, d):
-            if net not in sd_nets:
-                sd_nets.append(net)
-        if g not in gate_nets:
-            gate_nets.append(g)
-    width_max = max(w for _, w in fingers)
-    sd_tracks = tracks_for(sd_nets, y0 + 1.25)
-    yd = y0 + 1.25 + TRACK * len(sd_nets) + 0.6
-    gate_tracks = tracks_for(gate_nets, yd + width_max + 1.2)
-    y_top = yd + width_max + 1.2 + TRACK * len(gate_nets) + 0.45
-    sd_vias = {n: [] for n in sd_nets}
-    gate_vias = {n: [] for n in gate_nets}
+    devices = [f[0] for f in fingers if f is not None]
+    sources = list(dict.fromkeys(DEVICES[n]["nets"][2] for n in devices))
+    drains = list(dict.fromkeys(DEVICES[n]["nets"][0] for n in devices))
+    gate_nets = list(dict.fromkeys(DEVICES[n]["nets"][1] for n in devices))
+    sd_nets = list(dict.fromkeys([n for n in sources if n != ring_net][:1] + [ring_net] + sources + drains))
+    width_max = max(f[1] for f in fingers if f is not None)
+    sd_tracks = tracks_for(sd_nets, 1.25, pitch)
+    yd = 1.25 + pitch * len(sd_nets) + 0.6
+    gate_tracks = tracks_for(gate_nets, yd + width_max + 1.2, pitch)
+    y_top = yd + width_max + 1.2 + pitch * len(gate_nets) + 0.45
+    vias = {}
 
-    x = x0 + 1.1
-    last_tap = x0 + 0.25
+    x = 1.1
+    last_tap = 0.25
     group_start = x
     groups, taps = [], []
-    for name, w in fingers:
+    index = 0
+    for finger in fingers:
+        if finger is None:
+            x += 1.5
+            index = 0
+            continue
+        name, w = finger[:2]
+        middle = finger[2] if len(finger) > 2 else None
         device = DEVICES[name]
         l = device["l"]
-        length = 0.6 + l
+        length = 0.6 + l if middle is None else 0.9 + 2 * l
         if x + length - last_tap > TAP_EVERY:
-            tap_x = x - 0.35 + 0.3
-            groups.append((group_start, x - 0.35))
+            tap_x = x - gap + 0.3
+            groups.append((group_start, x - gap))
             taps.append(tap_x)
             last_tap = tap_x + 0.25
             x = tap_x + 0.5 + 0.3
             group_start = x
-        place(top, device_cell(kind, device["model"], w, l), x, yd)
+        place(cell, device_cell(kind, device["model"], w, l, 1 if middle is None else 2), x, yd)
         placed.add(name)
         d, g, s = device["nets"][:3]
-        for net, xs in ((s, x + 0.15), (d, x + length - 0.15)):
+        if middle is None:
+            left, right = (d, s) if mirror and index % 2 else (s, d)
+            terminals = ((left, x + 0.15), (right, x + length - 0.15))
+            gates = [x + 0.3 + l / 2]
+        else:
+            inner, outer = (s, d) if middle == "s" else (d, s)
+            terminals = ((outer, x + 0.15), (inner, x + length / 2), (outer, x + length - 0.15))
+            gates = [x + 0.3 + l / 2, x + 0.6 + 1.5 * l]
+        for net, xs in terminals:
             ty = sd_tracks[net]
-            box(top, "met1", xs - 0.13, ty - 0.2, xs + 0.13, yd + min(0.3, w / 2))
-            sd_vias[net].append(xs)
-        xg = x + 0.3 + l / 2
-        ty = gate_tracks[g]
-        box(top, "met1", xg - 0.13, yd + w + 0.3, xg + 0.13, ty + 0.2)
-        gate_vias[g].append(xg)
-        x += length + 0.35
-    groups.append((group_start, x - 0.35))
-    x_end = x - 0.35 + 0.6
+            box(cell, "met1", xs - 0.13, ty - 0.2, xs + 0.13, yd + min(0.3, w / 2))
+            vias.setdefault((net, ty), []).append(xs)
+        for xg in gates:
+            ty = gate_tracks[g]
+            box(cell, "met1", xg - 0.13, yd + w + 0.3, xg + 0.13, ty + 0.2)
+            vias.setdefault((g, ty), []).append(xg)
+        x += length + gap
+        index += 1
+    groups.append((group_start, x - gap))
+    x_end = x - gap + 0.6
 
     for gx1, gx2 in groups:
-        box(top, body_implant, gx1 - 0.15, yd - 0.15, gx2 + 0.15, yd + width_max + 0.15)
+        box(cell, body_implant, gx1 - 0.15, yd - 0.15, gx2 + 0.15, yd + width_max + 0.15)
     for tx in taps:
-        tap_column(top, tx, y0, y_top, well)
-    ring(top, x0, y0, x_end + 0.5, y_top, well)
+        tap_column(cell, tx, 0.0, y_top, well)
+    ring(cell, 0.0, 0.0, x_end + 0.5, y_top, well)
     if kind == "pfet":
-        box(top, "nwell", x0 - 0.2, y0 - 0.2, x_end + 0.7, y_top + 0.2)
-    sd_vias[ring_net].append(x_end + 0.25)
-    draw_tracks(top, sd_tracks, sd_vias, keep)
-    draw_tracks(top, gate_tracks, gate_vias, keep)
-    return y_top, x_end + 0.5
+        box(cell, "nwell", -0.2, -0.2, x_end + 0.7, y_top + 0.2)
+    vias.setdefault((ring_net, sd_tracks[ring_net]), []).append(x_end + 0.25)
+    return y_top, x_end + 0.5, vias
 
 
-def res_row(x0, y0, resistors, keep):
-    """Poly resistors side by side, heads wired to met2 tracks above and below."""
+def res_row(cell, resistors, pitch=TRACK):
+    """Poly resistors side by side in their own cell, heads wired to track slots above and below."""
     lower, upper = ["VSS"], []
     for name, flip in resistors:
         a, b = DEVICES[name]["nets"][:2]
@@ -303,53 +339,50 @@ def res_row(x0, y0, resistors, keep):
         if b not in upper:
             upper.append(b)
     length_max = max(DEVICES[n]["l"] for n, _ in resistors)
-    lower_tracks = tracks_for(lower, y0 + 1.25)
-    yc = y0 + 1.25 + TRACK * len(lower) + 0.6 + length_max / 2 + 2.4
-    upper_tracks = tracks_for(upper, yc + length_max / 2 + 2.4 + 0.6)
-    y_top = yc + length_max / 2 + 2.4 + 0.6 + TRACK * len(upper) + 0.45
-    lower_vias = {n: [] for n in lower}
-    upper_vias = {n: [] for n in upper}
+    lower_tracks = tracks_for(lower, 1.25, pitch)
+    yc = 1.25 + pitch * len(lower) + 0.6 + length_max / 2 + 2.4
+    upper_tracks = tracks_for(upper, yc + length_max / 2 + 2.4 + 0.6, pitch)
+    y_top = yc + length_max / 2 + 2.4 + 0.6 + pitch * len(upper) + 0.45
+    vias = {}
 
-    x = x0 + 2.0
+    x = 2.0
     group = None
     for name, flip in resistors:
         device = DEVICES[name]
         key = (device["model"], device["l"])
         if group is not None and group[0] != key:
-            fill_resistors(group, yc)
+            fill_resistors(cell, group, yc)
             x += 1.5
             group = None
         if group is None:
             group = [key, x, x]
         w = 0.35 if device["model"].endswith("0p35") else 0.69
-        place(top, device_cell("res", device["model"], w, device["l"]), x, yc)
+        place(cell, device_cell("res", device["model"], w, device["l"]), x, yc)
         placed.add(name)
         a, b = device["nets"][:2]
         if flip:
             a, b = b, a
         half = device["l"] / 2
-        box(top, "met1", x - 0.13, lower_tracks[a] - 0.2, x + 0.13, yc - half - 1.0)
-        box(top, "met1", x - 0.13, yc + half + 1.0, x + 0.13, upper_tracks[b] + 0.2)
-        lower_vias[a].append(x)
-        upper_vias[b].append(x)
+        box(cell, "met1", x - 0.13, lower_tracks[a] - 0.2, x + 0.13, yc - half - 1.0)
+        box(cell, "met1", x - 0.13, yc + half + 1.0, x + 0.13, upper_tracks[b] + 0.2)
+        vias.setdefault((a, lower_tracks[a]), []).append(x)
+        vias.setdefault((b, upper_tracks[b]), []).append(x)
         group[2] = x
         x += 2.0
-    fill_resistors(group, yc)
+    fill_resistors(cell, group, yc)
     x_end = x - 2.0 + 1.5
-    ring(top, x0, y0, x_end + 0.5, y_top, "p")
-    lower_vias["VSS"].append(x_end + 0.25)
-    draw_tracks(top, lower_tracks, lower_vias, keep)
-    draw_tracks(top, upper_tracks, upper_vias, keep)
-    return y_top, x_end + 0.5
+    ring(cell, 0.0, 0.0, x_end + 0.5, y_top, "p")
+    vias.setdefault(("VSS", lower_tracks["VSS"]), []).append(x_end + 0.25)
+    return y_top, x_end + 0.5, vias
 
 
-def fill_resistors(group, yc):
+def fill_resistors(cell, group, yc):
     """Merge the implant, npc and rpm of neighbouring resistors so no narrow gaps remain."""
     (_, length), x1, x2 = group
     half = length / 2
-    box(top, "rpm", x1 - 0.635, yc - half - 2.3, x2 + 0.635, yc + half + 2.3)
-    box(top, "psdm", x1 - 0.455, yc - half - 2.21, x2 + 0.455, yc + half + 2.21)
-    box(top, "npc", x1 - 0.44, yc - half - 2.195, x2 + 0.44, yc + half + 2.195)
+    box(cell, "rpm", x1 - 0.635, yc - half - 2.3, x2 + 0.635, yc + half + 2.3)
+    box(cell, "psdm", x1 - 0.455, yc - half - 2.21, x2 + 0.455, yc + half + 2.21)
+    box(cell, "npc", x1 - 0.44, yc - half - 2.195, x2 + 0.44, yc + half + 2.195)
 
 
 # Row plan, bottom to top
@@ -361,45 +394,45 @@ def pair(cells, a, b):
     return [c + "." + d for c in cells for d in (a, b)]
 
 
+def both(device, middle, count):
+    """Gyrator pair in common centroid, then XGIN, as two-finger units around the source node."""
+    fingers = centroid([c + "." + device for c in GYRATOR], count, paired=True)
+    return shared(fingers + [None] + single("XGIN." + device, count=count), middle)
+
+
 def cm_sense(cell):
     return single(*[cell + "." + d for d in ("XM11", "XM9", "XM10", "XM12", "XM15", "XM13", "XM14", "XM16")])
 
 
+def divider():
+    names = [n for n in DEVICES if n.startswith("XQ.") and DEVICES[n]["model"].startswith("sky130_fd_pr__pfet")
+             and int(re.sub(r"\D", "", n[4:])) >= 20]
+    return single(*sorted(names, key=lambda n: (int(re.sub(r"\D", "", n[4:])), n)))
+
+
+# Each Gm cell's source nodes stay inside five rows: input pair and tail on each side of the
+# degeneration resistors, the lower two rows mirrored so that their source tracks face the resistors.
+PAIR = {"pitch": 1.2, "gap": 2.0}
+TAIL = {"pitch": 1.2, "gap": 0.8}
 ROWS = [
-    ("nfet", single("XM2", "XM27", "XM28", "XM29", "XM30", "XM31", "XM32")
-     + centroid(["XQ.XM3", "XQ.XM1", "XQ.XM2", "XQ.XM4"], 1)
-     + single("XQ.XM8", "XQ.XM10", "XQ.XM12", "XQ.XM14")),
-    ("nfet", centroid(pair(GYRATOR, "XM1", "XM2")) + centroid(pair(["XGIN"], "XM1", "XM2"))),
-    ("nfet", centroid(pair(GYRATOR, "XM3", "XM4")) + centroid(pair(["XGIN"], "XM3", "XM4"))),
-    ("res", [("XR%d" % i, False) for i in (5, 9, 10, 6, 7, 11, 12, 8)]
-     + [("XR%d" % i, False) for i in (1, 2, 3, 4)]
-     + [("XQ.XR%d" % i, (i - 1) % 4 >= 2) for i in range(1, 15)]
-     + [(c + "." + r, False) for c in ("XGIN", "XGAB", "XGBA") for r in ("XR5", "XR6")]),
-    ("nfet", cm_sense("XGAB") + cm_sense("XGBA") + cm_sense("XGIN")),
-    ("pfet", centroid(pair(GYRATOR, "XM5", "XM6")) + centroid(pair(GYRATOR, "XM7", "XM8"))
-     + centroid(pair(["XGIN"], "XM5", "XM6")) + centroid(pair(["XGIN"], "XM7", "XM8"))),
-    ("pfet", single(*[c + "." + d for c in ("XGAB", "XGBA", "XGIN") for d in ("XM17", "XM18", "XM19")])
-     + centroid(["XQ.XM5", "XQ.XM6"], 1)
-     + single("XQ.XM7", "XQ.XM9", "XQ.XM11", "XQ.XM13", "XM1")),
-    ("pfet", single(*sorted((n for n in DEVICES if n.startswith("XQ.") and DEVICES[n]["model"].startswith("sky130_fd_pr__pfet")
-                             and int(re.sub(r"\D", "", n[4:])) >= 20),
-                            key=lambda n: (int(re.sub(r"\D", "", n[4:])), n)))),
+    ("res", [("XQ.XR%d" % i, (i - 1) % 4 >= 2) for i in range(1, 15)], False, {}),
+    ("nfet", centroid(["XQ.XM3", "XQ.XM1", "XQ.XM2", "XQ.XM4"], 1)
+     + single("XQ.XM8", "XQ.XM10", "XQ.XM12", "XQ.XM14", "XM2", "XM27", "XM28", "XM29", "XM30", "XM31", "XM32"),
+     False, {}),
+    ("pfet", centroid(["XQ.XM5", "XQ.XM6"], 1) + single("XQ.XM7", "XQ.XM9", "XQ.XM11", "XQ.XM13", "XM1"), False, {}),
+    ("pfet", divider(), False, {}),
+    ("nfet", both("XM1", "s", 4), True, PAIR),
+    ("nfet", centroid(["XGAB.XM3", "XGBA.XM3"]) + [None] + single("XGIN.XM3"), True, TAIL),
+    ("res", [("XR%d" % i, False) for i in (5, 9, 10, 6, 7, 11, 12, 8, 1, 2, 3, 4)], False, {"pitch": 1.2}),
+    ("nfet", centroid(["XGAB.XM4", "XGBA.XM4"]) + [None] + single("XGIN.XM4"), False, TAIL),
+    ("nfet", both("XM2", "s", 4), False, PAIR),
+    ("pfet", shared(centroid(pair(GYRATOR, "XM7", "XM8"), paired=True), "d") + centroid(pair(GYRATOR, "XM5", "XM6"))
+     + shared(centroid(pair(["XGIN"], "XM7", "XM8"), paired=True), "d") + centroid(pair(["XGIN"], "XM5", "XM6"))
+     + single(*[c + "." + d for c in ("XGAB", "XGBA", "XGIN") for d in ("XM17", "XM18", "XM19")]), False, {}),
+    ("nfet", cm_sense("XGAB") + cm_sense("XGBA") + cm_sense("XGIN"), False, {}),
+    ("res", [(c + "." + r, False) for c, r in (("XGAB", "XR5"), ("XGBA", "XR5"), ("XGBA", "XR6"), ("XGAB", "XR6"),
+                                                ("XGIN", "XR5"), ("XGIN", "XR6"))], False, {}),
 ]
-
-
-def row_nets(kind, items):
-    nets = []
-    if kind == "res":
-        for name, flip in items:
-            nets += [("lower" if not flip else "upper", DEVICES[name]["nets"][0]),
-                     ("upper" if not flip else "lower", DEVICES[name]["nets"][1])]
-        nets.append(("lower", "VSS"))
-    else:
-        for name, _ in items:
-            d, g, s = DEVICES[name]["nets"][:3]
-            nets += [("sd", d), ("sd", s), ("gate", g)]
-        nets.append(("sd", "VDDA" if kind == "pfet" else "VSS"))
-    return set(nets)
 
 
 # Capacitor array
@@ -409,7 +442,7 @@ def unit_cell():
     """One MIM unit; the bottom plate reaches past the top edge for its via."""
     cell = layout.create_cell("mim_unit")
     box(cell, "capm", 0, 0, UNIT, UNIT)
-    box(cell, "met3", -0.2, -0.2, UNIT + 0.2, UNIT + 0.8)
+    box(cell, "met3", -0.14, -0.14, UNIT + 0.14, UNIT + 0.8)
     box(cell, "met4", 0.195, 0.195, UNIT - 0.195, UNIT - 0.195)
     count = 9
     start = (UNIT - (count - 1) * 0.4) / 2
@@ -517,11 +550,11 @@ def cap_array(x0, y0):
         x_of = {net: xc + 0.1 + pitch * i for i, net in enumerate(slots)}
         for row, net in enumerate(nets):
             yu = y0 + row * py + 0.2
-            place(top, unit, xc, yu)
+            place(array, unit, xc, yu)
             if net is None or node == "VSS":
-                via3(top, xc + UNIT / 2, yu + UNIT + 0.5)
+                via3(array, xc + UNIT / 2, yu + UNIT + 0.5)
             if net is not None and row + 1 < total_rows and nets[row + 1] == net:
-                box(top, "met3", xc - 0.2, yu + UNIT + 0.8, xc + UNIT + 0.2, yu + py - 0.2)
+                box(array, "met3", xc - 0.14, yu + UNIT + 0.8, xc + UNIT + 0.14, yu + py - 0.14)
         for net, x in x_of.items():
             rows_of = [r for r, n in enumerate(nets) if n == net]
             if net == "VSS":
@@ -531,12 +564,12 @@ def cap_array(x0, y0):
                 y_via = y0 + max(rows_of) * py + 0.2 + UNIT + 0.5
                 tracks.append((net, x, y_via - 0.2, None))
                 track_x.setdefault(net, []).append(x)
-            via2(top, x, y_via)
+            via2(array, x, y_via)
         strap_bottom = y0 if node == "VSS" else bus_y[node] - 0.5
-        box(top, "met4", xc + UNIT / 2 - 0.5, strap_bottom, xc + UNIT / 2 + 0.5, array_top)
+        box(array, "met4", xc + UNIT / 2 - 0.5, strap_bottom, xc + UNIT / 2 + 0.5, array_top)
         if node != "VSS":
             for dx in (-0.2, 0.2):
-                via3(top, xc + UNIT / 2 + dx, bus_y[node])
+                via3(array, xc + UNIT / 2 + dx, bus_y[node])
         for net, _ in switch_slot.get(col - 1, []):
             column_of.setdefault(net, []).append((x_of[net], col))
 
@@ -554,9 +587,9 @@ def cap_array(x0, y0):
             levels.append(x2)
             i = len(levels) - 1
         line_y[net] = lines_base + i * TRACK
-        box(top, "met1", x1, line_y[net] - 0.15, x2, line_y[net] + 0.15)
+        box(array, "met1", x1, line_y[net] - 0.15, x2, line_y[net] + 0.15)
         for x in track_x[net]:
-            via1(top, x, line_y[net])
+            via1(array, x, line_y[net])
     y_strip = lines_base + len(levels) * TRACK + 0.6
 
     drops = {x: net for net, places in column_of.items() for x, _ in places}
@@ -564,16 +597,16 @@ def cap_array(x0, y0):
     for net, x, y1, y2 in tracks:
         if y2 is None:
             y2 = y_sw_via + 0.2 if x in drops else line_y[net] + 0.2
-        box(top, "met2", x - 0.14, y1, x + 0.14, y2)
+        box(array, "met2", x - 0.14, y1, x + 0.14, y2)
 
     for node in bus_order:
-        box(top, "met3", x0 - 0.4, bus_y[node] - 0.4, x_right, bus_y[node] + 0.4)
-        exits.append((node, "met3", bus_y[node], x_right))
-    box(top, "met1", x0 - 0.4, vss_y - 0.15, x_right, vss_y + 0.15)
+        box(array, "met3", x0 - 0.4, bus_y[node] - 0.4, x_right, bus_y[node] + 0.4)
+        exits.append((node, "met3", bus_y[node], x0 - 0.4))
+    box(array, "met1", x0 - 0.4, vss_y - 0.15, x_right, vss_y + 0.15)
     for net, x, y1, y2 in tracks:
         if net == "VSS":
-            via1(top, x, vss_y)
-    exits.append(("VSS", "met1", vss_y, x_right))
+            via1(array, x, vss_y)
+    exits.append(("VSS", "met1", vss_y, x0 - 0.4))
     return y_strip_top, x_right
 
 
@@ -599,80 +632,134 @@ def bank_switches(drops, y0):
         if last is not None and xf < last + 0.35:
             raise SystemExit("bank switches overlap at x=%.2f" % x)
         last = xf + 0.6 + l
-        place(top, device_cell("nfet", device["model"], w, l), xf, yd)
+        place(array, device_cell("nfet", device["model"], w, l), xf, yd)
         placed.add(switch)
-        box(top, "met1", x - 0.13, yd - 0.6, x + 0.13, yd + min(0.3, w / 2))
-        via1(top, x, yd - 0.4)
+        box(array, "met1", x - 0.13, yd - 0.6, x + 0.13, yd + min(0.3, w / 2))
+        via1(array, x, yd - 0.4)
         xs = xf + 0.15
-        box(top, "met1", xs - 0.13, y0 + 0.3, xs + 0.13, yd + min(0.3, w / 2))
+        box(array, "met1", xs - 0.13, y0 + 0.3, xs + 0.13, yd + min(0.3, w / 2))
         xg = xf + 0.3 + l / 2
-        box(top, "met1", xg - 0.13, yd + w + 0.3, xg + 0.13, gate_tracks[device["nets"][1]] + 0.2)
+        box(array, "met1", xg - 0.13, yd + w + 0.3, xg + 0.13, gate_tracks[device["nets"][1]] + 0.2)
         gate_vias[device["nets"][1]].append(xg)
     x1 = fingers[0][0] - 2.0
     x2 = last + 1.0
-    box(top, "nsdm", fingers[0][0] - 0.75, yd - 0.125, last + 0.125, yd + width_max + 0.125)
-    ring(top, x1, y0, x2, y_top, "p")
-    via1(top, x2 - 0.25, y0 + 0.25)
-    box(top, "met2", x2 - 0.45, y0 + 0.05, x2, y0 + 0.45)
-    exits.append(("VSS", "met2", y0 + 0.25, x2))
-    draw_tracks(top, gate_tracks, gate_vias, set(gate_nets))
+    box(array, "nsdm", fingers[0][0] - 0.75, yd - 0.125, last + 0.125, yd + width_max + 0.125)
+    ring(array, x1, y0, x2, y_top, "p")
+    via1(array, x1 + 0.25, y0 + 0.25)
+    box(array, "met2", x1, y0 + 0.05, x1 + 0.45, y0 + 0.45)
+    exits.append(("VSS", "met2", y0 + 0.25, x1))
+    draw_tracks(array, gate_tracks, gate_vias, set(gate_nets))
     return yd - 0.4, y_top
 
 
 # Assembly
 
 def build():
-    y_lines_top, x_array = cap_array(0.0, 0.0)
-    used = {}
-    for kind, items in ROWS:
-        for side, net in row_nets(kind, items):
-            used.setdefault(net, set()).add(side)
-    rows_in = {}
-    for index, (kind, items) in enumerate(ROWS):
-        for _, net in row_nets(kind, items):
-            rows_in.setdefault(net, set()).add(index)
-    array_nets = {e[0] for e in exits}
-    keep = {n for n in used if n in PORTS or n in array_nets or len(rows_in[n]) > 1 or len(used[n]) > 1}
-
-    y = y_lines_top + 2.0
-    x_max = x_array
-    for kind, items in ROWS:
+    y = 0.0
+    x_max = 0.0
+    tracks = []
+    for index, (kind, items, flip, options) in enumerate(ROWS):
+        cell = layout.create_cell("row%d" % index)
         if kind == "res":
-            y_top, x_end = res_row(0.0, y, items, keep)
+            height, width, vias = res_row(cell, items, **options)
         else:
-            y_top, x_end = mos_row(0.0, y, kind, items, keep)
-        x_max = max(x_max, x_end)
-        y = y_top + 2.0
+            height, width, vias = mos_row(cell, kind, items, **options)
+        height = snap(height)
+        if flip:
+            top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.M0, db.DVector(0, y + height))))
+        else:
+            place(top, cell, 0.0, y)
+        for (net, ty), xs in vias.items():
+            tracks.append((net, snap(y + height - ty if flip else y + ty), xs))
+        x_max = max(x_max, width)
+        y = snap(y + height + 2.0)
+
+    route(tracks)
+
+    # Place the array right of the channel with its node buses just below the lowest node exit.
+    row_exits = len(exits)
+    cap_array(0.0, 0.0)
+    others = {e[0] for e in exits} - set(NODES)
+    x_nodes = x_max + 3.0 + len(others) * TRUNK + 2.0
+    dx = snap(x_nodes + (len(NODES) - 1) * NODE_PITCH + 3.0)
+    dy = snap(min(e[2] for e in exits[:row_exits] if e[0] in NODES) - 1.0)
+    place(top, array, dx, dy)
+    exits[row_exits:] = [(net, layer, snap(ey + dy), snap(ex + dx)) for net, layer, ey, ex in exits[row_exits:]]
 
     missing = [n for n in DEVICES if n not in placed and not DEVICES[n]["model"].startswith("sky130_fd_pr__cap")]
     if missing:
         raise SystemExit("not placed: " + " ".join(missing))
-    channel(x_max + 3.0, y)
+    channel(x_max + 3.0, x_nodes)
     return top
 
 
-def channel(x0, y_top):
-    """One vertical met3 trunk per net that leaves its block, met2 and met1 arrive from the left."""
+def riser_x(spans, y1, y2, risers):
+    """Pick a riser column inside the common span of a net's tracks, clear of other risers."""
+    lo = max(x1 for x1, _ in spans)
+    hi = min(x2 for _, x2 in spans)
+    if lo <= hi:
+        x = (lo + hi) / 2
+    else:
+        centres = sorted((x1 + x2) / 2 for x1, x2 in spans)
+        x = centres[len(centres) // 2]
+    for step in range(60):
+        candidate = snap(x + RISER * ((step + 1) // 2) * (1 if step % 2 else -1))
+        if candidate < 0.5:
+            continue
+        if all(abs(candidate - rx) >= RISER or y1 > ry2 + 1.0 or y2 < ry1 - 1.0 for rx, ry1, ry2 in risers):
+            return candidate
+    raise SystemExit("no riser column between y=%.1f and %.1f" % (y1, y2))
+
+
+def route(tracks):
+    """Draw the met2 tracks; ports go on to the channel, other nets that span rows get a met3 riser."""
+    by_net = {}
+    for net, y, xs in tracks:
+        by_net.setdefault(net, []).append((y, xs))
+    risers = []
+    for net in sorted(by_net, key=lambda n: -len(by_net[n])):
+        items = by_net[net]
+        spans = [(min(xs) - 0.25, max(xs) + 0.25) for _, xs in items]
+        if net not in PORTS and len(items) > 1:
+            y1, y2 = min(y for y, _ in items), max(y for y, _ in items)
+            x = riser_x(spans, y1, y2, risers)
+            risers.append((x, y1, y2))
+            box(top, "met3", x - 0.2, y1 - 0.25, x + 0.2, y2 + 0.25)
+            spans = [(min(x1, x - 0.3), max(x2, x + 0.3)) for x1, x2 in spans]
+            for y, _ in items:
+                via2(top, x, y)
+        for (y, xs), (x1, x2) in zip(items, spans):
+            box(top, "met2", x1, y - 0.15, x2, y + 0.15)
+            for x in xs:
+                via1(top, x, y)
+            if net in PORTS:
+                exits.append((net, "met2", y, x2))
+
+
+def channel(x0, x_nodes):
+    """One vertical met3 trunk per net that leaves its block; the node trunks lie next to the array."""
     bus_y = {e[0]: e[2] for e in exits if e[1] == "met3"}
-    nodes = sorted(bus_y, key=lambda n: -bus_y[n])
+    nodes = sorted(bus_y, key=lambda n: bus_y[n])
     others = sorted({e[0] for e in exits} - set(nodes), key=lambda n: (n not in PORTS, n))
     for port in PORTS:
         if port not in nodes + others:
             raise SystemExit("port %s has no connection" % port)
 
     # Space the node trunks widely to keep the coupling between nodes small.
-    trunk_x = {net: x0 + i * 3.0 for i, net in enumerate(nodes)}
-    x_others = x0 + len(nodes) * 3.0
-    trunk_x.update({net: x_others + i * TRUNK for i, net in enumerate(others)})
+    trunk_x = {net: x_nodes + i * NODE_PITCH for i, net in enumerate(nodes)}
+    trunk_x.update({net: x0 + i * TRUNK for i, net in enumerate(others)})
     span = {}
     for net, layer, y, x_from in exits:
         x = trunk_x[net]
         lo, hi = span.get(net, (y, y))
         span[net] = (min(lo, y), max(hi, y))
         if layer == "met3":
-            box(top, "met3", x_from, y - 0.4, x + 0.2, y + 0.4)
+            box(top, "met3", min(x_from, x - 0.2), y - 0.4, max(x_from, x + 0.2), y + 0.4)
             continue
-        box(top, layer, x_from - 0.1, y - 0.15, x + 0.2, y + 0.15)
+        if x_from < x:
+            box(top, layer, x_from - 0.1, y - 0.15, x + 0.2, y + 0.15)
+        else:
+            box(top, layer, x - 0.2, y - 0.15, x_from + 0.1, y + 0.15)
         if layer == "met1":
             via1(top, x, y)
             box(top, "met2", x - 0.15, y - 0.2, x + 0.15, y + 0.2)
