@@ -39,7 +39,7 @@ Xresonator VDDA 0 PD SHORT VINP VINN AP AN BP BN AP AN BP BN FTRIM0 FTRIM1 FTRIM
 + QTRIM0 QTRIM1 QTRIM2 QTRIM3 VBT VBP VBPC VCM resonator
 Xdac VDDA VDDD 0 Q QB VBN VBNC VBP VBPC PD AP AN BP BN dac
 Xcomparator VDDD 0 BP BN CLOCK PD DECISION DECISIONB comparator
-Cwire_ap AP 0 60f
-Cwire_an AN 0 60f
-Cwire_bp BP 0 70f
-Cwire_bn BN 0 70f
+Cwire_ap AP 0 20f
+Cwire_an AN 0 20f
+Cwire_bp BP 0 30f
+Cwire_bn BN 0 30f

@@ -34,10 +34,10 @@ Xresonator VDDA 0 PD SHORT VINP VINN AP AN BP BN SAP SAN SBP SBN FTRIM0 FTRIM1 F
 + 0 0 0 0 VBT VBP VBPC VCM resonator
 Xdac VDDA VDDD 0 Q QB VBN VBNC VBP VBPC PD AP AN BP BN dac
 Xcomparator VDDD 0 BP BN CLOCK PD DECISION DECISIONB comparator
-Cwire_ap AP 0 60f
-Cwire_an AN 0 60f
-Cwire_bp BP 0 70f
-Cwire_bn BN 0 70f
+Cwire_ap AP 0 20f
+Cwire_an AN 0 20f
+Cwire_bp BP 0 30f
+Cwire_bn BN 0 30f
 
 * Break each node's loop at the sense ports: closed at dc, common-mode test signal at ac.
 Lap AP SAP 1e6

@@ -15,10 +15,10 @@ Vin VIN 0 1.0
 Xresonator VDDA 0 0 0 VIN VIN AP AN BP BN AP AN BP BN 0 0 0 0 0 VDDD 0 0 0 0 VBT VBP VBPC VCM resonator
 Xdac VDDA VDDD 0 Q QB VBN VBNC VBP VBPC 0 AP AN BP BN dac
 Xcomparator VDDD 0 BP BN 0 0 DECISION DECISIONB comparator
-Cwire_ap AP 0 60f
-Cwire_an AN 0 60f
-Cwire_bp BP 0 70f
-Cwire_bn BN 0 70f
+Cwire_ap AP 0 20f
+Cwire_an AN 0 20f
+Cwire_bp BP 0 30f
+Cwire_bn BN 0 30f
 .ends symbol_path
 
 * supplies

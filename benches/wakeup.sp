@@ -23,14 +23,14 @@ Xresonator VDDR 0 PD SHORT VINP VINN AP AN BP BN AP AN BP BN 0 0 0 0 0 VDDD 0 0 
 Xcomparator VDDD 0 BP BN CLKC PD DECISION DECISIONB comparator
 Xdelay VDDD 0 DECISION CLKD PD Q QB DOUT dff
 Xdac VDDA VDDD 0 Q QB VBN VBNC VBP VBPC PD AP AN BP BN dac
-Cwire_ap AP 0 60f
-Cwire_an AN 0 60f
-Cwire_bp BP 0 70f
-Cwire_bn BN 0 70f
-Cwire_vbt VBT 0 150f
-Cwire_vbp VBP 0 150f
-Cwire_vbpc VBPC 0 150f
-Cwire_vcm VCM 0 130f
+Cwire_ap AP 0 20f
+Cwire_an AN 0 20f
+Cwire_bp BP 0 30f
+Cwire_bn BN 0 30f
+Cwire_vbt VBT 0 50f
+Cwire_vbp VBP 0 50f
+Cwire_vbpc VBPC 0 50f
+Cwire_vcm VCM 0 30f
 Cwire_vbn VBN 0 50f
 Cwire_vbnc VBNC 0 50f
 Cwire_short SHORT 0 30f

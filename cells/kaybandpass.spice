@@ -26,18 +26,17 @@ Xcomparator VDDD VSS BP BN CLKC PD DECISION DECISIONB comparator
 Xdelay VDDD VSS DECISION CLKD PD Q QB DOUT dff
 Xdac VDDA VDDD VSS Q QB VBN VBNC VBP VBPC PD AP AN BP BN dac
 
-* Routing between blocks. The node and bias-line loads include the resonator's own estimated wire
-* until the resonator's layout is extracted.
-Cwire_ap AP VSS 60f $ estimated wire
-Cwire_an AN VSS 60f $ estimated wire
-Cwire_bp BP VSS 70f $ estimated wire
-Cwire_bn BN VSS 70f $ estimated wire
+* routing between blocks
+Cwire_ap AP VSS 20f $ estimated wire
+Cwire_an AN VSS 20f $ estimated wire
+Cwire_bp BP VSS 30f $ estimated wire
+Cwire_bn BN VSS 30f $ estimated wire
 Cwire_vbn VBN VSS 50f $ estimated wire
 Cwire_vbnc VBNC VSS 50f $ estimated wire
-Cwire_vbt VBT VSS 150f $ estimated wire
-Cwire_vbp VBP VSS 150f $ estimated wire
-Cwire_vbpc VBPC VSS 150f $ estimated wire
-Cwire_vcm VCM VSS 130f $ estimated wire
+Cwire_vbt VBT VSS 50f $ estimated wire
+Cwire_vbp VBP VSS 50f $ estimated wire
+Cwire_vbpc VBPC VSS 50f $ estimated wire
+Cwire_vcm VCM VSS 30f $ estimated wire
 Cwire_short SHORT VSS 30f $ estimated wire
 Cwire_clkc CLKC VSS 15f $ estimated wire
 Cwire_clkd CLKD VSS 15f $ estimated wire

@@ -15,10 +15,10 @@ XGBA VDDA VSS PDB BN BP AP AN SAP SAN GBAP GBAN VBT VBPC VCM gm_cell
 XQ VDDA VSS BP BN BP BN QTRIM0 QTRIM1 QTRIM2 QTRIM3 VBT VBP VBPC q_cell
 
 * degeneration of each Gm cell
-XR1 GINP GINN VSS sky130_fd_pr__res_high_po_0p69 l=68 $ with the 2/gm share gives Gm_in = 100 uS
-XR2 GINP GINN VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR1
-XR3 GINP GINN VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR1
-XR4 GINP GINN VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR1
+XR1 GINP GINN VSS sky130_fd_pr__res_high_po_0p69 l=64.4 $ Gm_in 4% above the gyrator cells, which puts the -3 dBFS tone at -3 dBFS at tt once loop dynamics take their share
+XR2 GINP GINN VSS sky130_fd_pr__res_high_po_0p69 l=64.4 $ as XR1
+XR3 GINP GINN VSS sky130_fd_pr__res_high_po_0p69 l=64.4 $ as XR1
+XR4 GINP GINN VSS sky130_fd_pr__res_high_po_0p69 l=64.4 $ as XR1
 XR5 GABP GABN VSS sky130_fd_pr__res_high_po_0p69 l=68 $ with the 2/gm share gives Gm = 100 uS
 XR6 GABP GABN VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR5
 XR7 GABP GABN VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR5

@@ -5,7 +5,8 @@ The findings below come from the design review of the kaybandpass plan, held bef
 work. Each finding is a concrete failing case worked through the plan by hand calculation or a
 small behavioural loop. The table keeps each one with the change it caused and the test or run
 that now covers it. A case found later in a second reading of the plan follows the same form
-(S1).
+(S1). The review of the first cut (C1 to C13) read its netlists, benches, notes and one clean-clone
+CI run, and its findings follow in a second table.
 
 .. list-table::
    :header-rows: 1
@@ -118,6 +119,115 @@ that now covers it. A case found later in a second reading of the plan follows t
      - The Q cell's divider cascodes were in triode at 1.71 V, and are now long enough to
        stay saturated, so the trimmed Q stays above 100 over the supply range. The Gm cells
        still move f0 by about 3%/V, so the search aims f0 at the value that centres that
-       drift over the range. The worst error is +0.96% at ss and 85 C.
+       drift over the range. The worst error was +0.96% at ss and 85 C. This aim was later
+       replaced by the search of C2.
      - trim bench: f0_error_pct, q and q_ring are the worst of 1.71 V, the corner's supply
        and 1.89 V with the codes held (rows f0_trimmed, q_trimmed, q_ringing)
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - high
+     - loop_stability passed at 45.002 degrees at ff on nodes that the loops bench rebuilt
+       from the cells, without the bank's off units and with 30 fF standing in for the DAC
+       and comparator. On the real resonator netlist node A read 44.7 degrees at tt.
+     - The resonator brings each node's sense inputs out as ports (SAP, SAN, SBP, SBN) that
+       the top level ties to the node. The CMFB line's capacitance was cut about four times
+       by shorter loads, and the sense degeneration set for 55 degrees with margin.
+     - loops bench on the resonator's extraction with the DAC, comparator and whole bank, at
+       FTRIM = 0 and 63 (row loop_stability); doc/notes/cm-loop-margin.md
+   * - C2
+     - high
+     - f0 drifted by about 3%/V with the codes held, and the search aimed at a coefficient
+       typed in from earlier runs. The worst trimmed error was +0.96%.
+     - The drift was traced to node capacitance (the Gm itself falls 0.17% over the range),
+       mostly the DAC's output and Gm_BA's input, and is not removed. The search finds FTRIM
+       at the corner's supply and keeps the neighbour with the least worst error over 1.71 V,
+       the corner's supply and 1.89 V. No coefficient is typed in.
+     - trim bench, which prints the drift left (f0_drift_pct_per_v) and the worst error
+       (row f0_trimmed); doc/notes/trim-supply-drift.md
+   * - C3
+     - high
+     - QTRIM was chosen at the corner's supply while 1/Q falls by up to 0.005 from 1.71 V to
+       1.89 V, so a third of the landing window went unstable at 1.89 V.
+     - QTRIM is chosen on the span of 1/Q over the two supply ends: the least 1/Q nearest
+       1/170 and the greatest at most 1/60.
+     - trim bench printing 1/Q at both ends for the chosen and neighbouring codes;
+       test_trim.py with a synthetic drift of -0.005 (rows q_trimmed, q_ringing)
+   * - C4
+     - medium
+     - The reference diode was not cascoded, so the DAC units ran 6.4% low at tt.
+     - The tree is cascoded from the reference, with the DAC's reference leg at the DAC
+       units' drain voltage, and the Gm tails fed from a leg whose cascode gate is VCM.
+       No plain unit hangs on a cascoded gate line, so the tree needs no start-up circuit.
+     - headroom bench (rows dac_unit_low, dac_unit_high, headroom) with its start-up
+       transient; wakeup bench (row bias_settling); doc/notes/bias-reference-cascode.md
+   * - C5
+     - medium
+     - Full scale follows the resistor corner through Gm_in while I_DAC follows the
+       reference. With the DAC units right the tone at tt falls to about -3.34 dBFS.
+     - tone_level holds at tt alone, with the reason in the row. Gm_in is 4% above the
+       gyrator cells (degeneration 64.4 um against 68 um).
+     - modulator bench at tt (row tone_level)
+   * - C6
+     - medium
+     - The wakeup bench read tail currents by device name, which extraction renumbers.
+     - The bench gives the resonator a supply of its own and watches its current and the
+       tail gate line VBT, each averaged over a clock.
+     - wakeup bench on the extraction (row bias_settling)
+   * - C7
+     - medium
+     - A model fault that halves one half-current source moves the loop by only 1 dB.
+     - The model fault is checked on the model before it is planted. The model is not built
+       yet.
+     - not covered yet; listed in signoff/pending
+   * - C8
+     - medium
+     - Interdigitated fingers could grow the resonator from 127 to about 415 devices and CI
+       past 60 minutes.
+     - Large devices are drawn with few fingers and the input pairs and cascodes share their
+       diffusion. The extraction holds 199 transistors against 209 schematic devices.
+     - .ci/run's printed time; transient_s of the modulator bench on the extraction
+   * - C9
+     - low
+     - gm_sweep drove the cell at 1.0 V, cm_offset typed its offset, the Q cell's divider
+       shared one mismatch draw, and the bench fixtures were written out three times.
+     - Chord Gm at the common mode that the cell's own loop sets; cm_offset takes the current
+       exchanged between node A's two loops from a 30-sample mismatch run; divider units are
+       separate instances; wakeup and modulator share benches/fixtures.spice (pd keeps its
+       own two-macro supplies).
+     - gm_sweep (row chord_gm), cm_offset (row cm_offset_shift, 3 sigma of 30 samples)
+   * - C10
+     - medium
+     - The DAC's tail node dipped at every transition, so the two symbols carried different
+       charge.
+     - Low-swing switch gates from VDDD to a level near the tail node, driven in an order
+       that keeps one switch on. The corners read 0.009% to 0.035% of a symbol. Mismatch
+       still reads 0.22% sigma, from the flip-flop's minimum output inverters.
+     - dac bench (rows dac_symbol_asymmetry, dac_symbol_asymmetry_mismatch, the second
+       listed in signoff/pending); doc/notes/dac-equal-charge.md
+   * - C11
+     - low
+     - The SNDR left the tone's bins out of the noise without counting the noise under them.
+     - Not mended yet; it comes with the model.
+     - not covered yet; listed in signoff/pending
+   * - C12
+     - high
+     - model_agreement judges only the tone, so a model could miss why ss loses SNDR.
+     - Not built yet; it comes with the model.
+     - not covered yet; listed in signoff/pending
+   * - C13
+     - medium
+     - The ideal loop loses a tone below about -37 dBFS while the circuit keeps one.
+     - Not built yet; it comes with the model.
+     - not covered yet; listed in signoff/pending
