@@ -29,10 +29,10 @@ XR11 GBAP GBAN VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR9
 XR12 GBAP GBAN VSS sky130_fd_pr__res_high_po_0p69 l=68 $ as XR9
 
 * fixed capacitors, built from the bank unit
-XCAP AP VSS sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=35 mf=35 $ fixed part, 35 bank units so it tracks the bank, sets the top of the f0 range
-XCAN AN VSS sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=35 mf=35 $ fixed part, 35 bank units so it tracks the bank, sets the top of the f0 range
-XCBP BP VSS sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=35 mf=35 $ fixed part, 35 bank units so it tracks the bank, sets the top of the f0 range
-XCBN BN VSS sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=35 mf=35 $ fixed part, 35 bank units so it tracks the bank, sets the top of the f0 range
+XCAP AP VSS sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=29 mf=29 $ fixed part, 29 bank units so it tracks the bank; with the drawn wiring it puts the codes used over every corner and crossing inside the bank
+XCAN AN VSS sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=29 mf=29 $ fixed part, 29 bank units so it tracks the bank; with the drawn wiring it puts the codes used over every corner and crossing inside the bank
+XCBP BP VSS sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=29 mf=29 $ fixed part, 29 bank units so it tracks the bank; with the drawn wiring it puts the codes used over every corner and crossing inside the bank
+XCBN BN VSS sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=29 mf=29 $ fixed part, 29 bank units so it tracks the bank; with the drawn wiring it puts the codes used over every corner and crossing inside the bank
 
 * trim bank on AP
 XCAP0 AP TAP0 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=1 mf=1 $ binary bank unit, one FTRIM step stays under 1.7% of f0
