@@ -44,8 +44,8 @@ op
 
 * each cell's loads less its tails is the current it pushes into the other cell on the node
 let tail = @m.xgin.xm3.msky130_fd_pr__nfet_01v8[id] + @m.xgin.xm4.msky130_fd_pr__nfet_01v8[id]
-let push_in = @m.xgin.xm5.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xgin.xm6.msky130_fd_pr__pfet_01v8_lvt[id] - tail
-let push_ba = @m.xgba.xm5.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xgba.xm6.msky130_fd_pr__pfet_01v8_lvt[id] - @m.xgba.xm3.msky130_fd_pr__nfet_01v8[id] - @m.xgba.xm4.msky130_fd_pr__nfet_01v8[id]
+let push_in = @m.xgin.xm5.msky130_fd_pr__pfet_01v8[id] + @m.xgin.xm6.msky130_fd_pr__pfet_01v8[id] - tail
+let push_ba = @m.xgba.xm5.msky130_fd_pr__pfet_01v8[id] + @m.xgba.xm6.msky130_fd_pr__pfet_01v8[id] - @m.xgba.xm3.msky130_fd_pr__nfet_01v8[id] - @m.xgba.xm4.msky130_fd_pr__nfet_01v8[id]
 let push_in_ua = 1e6 * push_in
 let push_ba_ua = 1e6 * push_ba
 let tail_ua = 1e6 * tail

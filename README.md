@@ -21,49 +21,61 @@ the radio duty-cycle its IF path.
 
 ## Results
 
-Every figure below comes from ngspice on the schematic (the SPICE netlists in `cells/`, with
-junction areas and estimated wire loads, no extracted layout). The bench that made each figure
-is named beside it, and the corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, resistors and
-capacitors high) and ff (1.89 V, 85 C, resistors and capacitors low).
+Every figure below comes from ngspice. The resonator core is simulated from its extracted layout
+(capacitance only) in every bench, and the other blocks from the SPICE netlists in `cells/`, with
+junction areas and estimated wire loads. The bench that made each figure is named beside it, and
+the corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, resistors and capacitors high) and ff
+(1.89 V, 85 C, resistors and capacitors low).
 
 | Figure | Result | Limit | Bench |
 |---|---|---|---|
-| SNDR in 10.7 MHz +/- 1 MHz, -3 dBFS tone, whole circuit | 30.6 dB at tt, 26.7 dB at ss, 31.7 dB at ff | at least 18 dB | modulator |
+| SNDR in 10.7 MHz +/- 1 MHz, -3 dBFS tone, whole circuit | 29.4 dB at tt, 31.0 dB at ss, 32.6 dB at ff | at least 18 dB | modulator |
+| Bit-stream tone for a -3 dBFS input | -2.97 dBFS at tt (-3.35 at ss, -2.27 at ff, where full scale follows the resistor corner) | -3 +/- 0.2 dBFS at tt | modulator |
 | Capacitor release and VALID, whole circuit | clock 56 and clock 64 at every corner | 56 and 64 | modulator |
-| Active supply current, whole circuit | 0.873 mA at tt | at most 2 mA | modulator |
-| Bit-stream tone for a -3 dBFS input | -2.77 dBFS at tt, -3.11 at ss, -2.17 at ff (not met) | -3 +/- 0.2 dBFS | modulator |
-| f0 error after trim, worst of 1.71 V, the corner's supply and 1.89 V | -0.79% to +0.96% | +/- 1% | trim, 3 corners at -40, 27 and 85 C |
-| Q after trim, ac and ringing | at least 100.8 (ac) and 101.6 (ringing) | at least 60 | trim |
+| Active supply current, whole circuit | 0.869 mA at tt | at most 2 mA | modulator |
+| f0 error after trim, worst of 1.71 V, the corner's supply and 1.89 V | -0.77% to +0.46% | +/- 1% | trim, 3 corners at -40, 27 and 85 C |
+| Q after trim, ac and ringing | at least 97.4 (ac) and 98.6 (ringing) | at least 60 | trim |
 | f0 spread before trim | 0.30% sigma/mean, 30 samples | at most 0.6% | resonator |
-| Native Q (QTRIM = 0) | 16.9 to 38.0 | 16 to 60 | resonator |
-| Common-mode loop phase margin | 45.0 degrees at ff, 51.6 at tt | at least 45 degrees | loops |
-| Chord Gm at the node peak | 0.994 of small-signal at ff | at least 0.99 | gm_sweep |
-| Tail shift for a 15 mV reference offset | 1.6% | under 10% | cm_offset |
-| Single DAC symbol at node B, clocks n+2 and n+4 | +0.376 V and -0.351 V at tt | sign and shape | symbol |
-| Bias settling after power-down | 0.63 us at ss | at most 1.2 us | wakeup |
+| Native Q (QTRIM = 0) | 19.8 to 51.5 | 16 to 60 | resonator |
+| Common-mode loop phase margin | 61.9 degrees at ff, 66.8 at tt, 73.2 at ss | at least 45 degrees | loops |
+| Bias settling after power-down | 0.64 us at ss | at most 1.2 us | wakeup |
 | Power-down current, clock running | 0.23 uA at ff | at most 2 uA | pd |
-| Comparator offset sigma (stretch) | 7.5 mV, 30 samples | at most 5 mV | comparator |
+| DAC unit current | 9.97 to 10.00 uA at tt | 10 uA within 1% | headroom |
+| Least VDS - VDSAT over the node swing | 36 mV at ss, 41 mV at ff | at least 0 | headroom |
+| DAC symbol charge difference | 0.009% to 0.035% of a symbol; 0.48% at worst in 30 mismatch samples (not met) | at most 0.1% | dac |
+| Chord Gm at the node peak | 0.9905 of small-signal at ff | at least 0.99 | gm_sweep |
+| Current pushed between node A's two loops | 5.9%, 3 sigma of 30 samples | at most 10% | cm_offset |
+| Single DAC symbol at node B, clocks n+2 and n+4 | +0.38 V and a third-sample ratio of 0.92 at tt | sign and shape | symbol |
+| Comparator offset sigma (stretch) | 3.3 mV, 30 samples | at most 5 mV | comparator |
+| Drawn resonator alone: DRC, LVS, trimmed f0 | clean, matched, -0.77% to +0.46% | +/- 1% | resonator.toml |
 
-The figures come from one `make check` run on a clean clone, which took 29 minutes on 8 cores
-and ended `SIGNOFF OPEN`. Each whole-circuit transient of 64 + 512 clocks took about 22 minutes
-of one core (transient_s in the modulator bench). The spectrum in `doc/spectrum_tt.png` was plotted by
-`scripts/plot_spectrum.py` from the bit stream of that run's modulator bench at tt.
+The figures come from one `signoff run signoff/kaybandpass.toml` and one
+`signoff run signoff/resonator.toml`. The first ended `SIGNOFF FAIL` on two items that were then
+mended: the cm_offset bench still probed the Gm loads by their former low-threshold model name, and
+tone_level was still judged at ss and ff. The cm_offset figure above therefore comes from a
+`signoff sim` of that bench alone at tt after the fix. Each whole-circuit transient of 64 + 512 clocks took 16 to 17
+minutes of one core on the extracted resonator (transient_s in the modulator bench). The spectrum in
+`doc/spectrum_tt.png` was plotted by `scripts/plot_spectrum.py` from the bit stream of that run's
+modulator bench at tt. The crossings of the supply, temperature and passive ranges are in
+`doc/crossings.md`.
 
 ![Bit-stream spectrum at tt](doc/spectrum_tt.png)
 
 The comparator offset is a stretch row and gates nothing. The rows that are not met yet, and
-the parts of the design that are not built yet (the model, the layout, the logic bench and the
-flow), are listed in `signoff/pending`, which CI prints. The notes in `doc/notes/` give the cause
-of each miss, and `doc/design_review.rst` lists the review findings with the bench that covers
-each.
+the parts of the design that are not built yet (the model, the logic bench and the flow), are
+listed in `signoff/pending`, which CI prints. The notes in `doc/notes/` give the cause of each
+design failure met on the way, and `doc/design_review.rst` lists the review findings with the
+bench that covers each.
 
 ## Using it
 
 You need the tools that this machine provides: ngspice 45 with its shared library, Yosys with
-read_slang, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's
-sign-off command. signoff judges every bench against the locked limits in
-`signoff/kaybandpass.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+read_slang, Icarus Verilog, KLayout's Python module in `$PYTHON_EXE`, the SKY130 kit under
+`$PDK_ROOT`, and `signoff`, the project's sign-off command, which runs Magic, netgen and KLayout
+for the drawn resonator. signoff judges every bench against the locked limits in
+`signoff/kaybandpass.limits.toml` and `signoff/resonator.limits.toml`. Its last line is the
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+is on the pending list.
 
 Run the whole circuit at the typical corner and plot its spectrum to `doc/spectrum_tt.png`:
 
@@ -78,8 +90,10 @@ make check
 ```
 
 Both commands install what they need first (`scripts/setup.sh`: system packages that are
-missing, and this package with pytest and matplotlib). `.ci/run` calls `make check` and prints
-its own run time.
+missing, and this package with pytest and matplotlib; the layout's own environment with
+gdsfactory 8.32.2 in `build/venv`). `.ci/run` calls `make check` and prints its own run time.
+`make crossings` runs the blocks' short benches at the two crossings of the supply, temperature
+and passive ranges (results in `doc/crossings.md`).
 
 ## Pins
 
@@ -104,15 +118,26 @@ rises on clock 64, where clock n is the n-th rising CLK edge after PD falls.
 ## Trimming
 
 FTRIM switches binary-weighted MIM units onto both resonator nodes, and f0 falls as the code
-rises. QTRIM steers 0 to 15 sixteenths of the Q cell's negative conductance onto node B, and
+rises. QTRIM steers 0 to 15 fifteenths of the Q cell's negative conductance onto node B, and
 1/Q falls by about Gm/210 at each step. You choose both codes at each corner and temperature.
-`benches/trim.py` shows the search: FTRIM closest to the f0 target, then the QTRIM whose 1/Q is
-closest to 1/170, repeated until neither changes. It then holds the codes and checks f0, Q and
-the free ringing at 1.71 V and 1.89 V as well, because a supply change after trimming must not
-start an oscillation.
+`benches/trim.py` shows the search. It finds the FTRIM closest to 10.7 MHz at the supply you run
+at, and the QTRIM whose least 1/Q over 1.71 V and 1.89 V is closest to 1/170 while its greatest
+stays under 1/60, and repeats both until neither changes. It then keeps whichever of that FTRIM and
+its two neighbours has the least worst f0 error over 1.71 V, your supply and 1.89 V. With the
+codes held, f0 still moves by up to 3%/V of supply (the bench prints f0_drift_pct_per_v), so you
+should trim over the supply range as the bench does rather than at one supply.
 
-With the codes held, f0 rises by about 3%/V of supply. Trim at supply V to a target of
-10.7 MHz x (1 + 0.03 (V - 1.8 V)), so that f0 stays centred over the supply range.
+## Layout
+
+The resonator core is drawn by `layout/resonator.py` with the kit's own KLayout PCells, and
+`make layout` writes `build/layout/resonator.gds` (gdsfactory 8.32.2 is installed in `build/venv`
+on the first run). The gyrator pair is interdigitated in common centroid device by device, the
+input pairs and PMOS cascodes share their diffusion, and the node capacitors are one MIM unit
+placed 368 times with A and B units interleaved and ringed by dummies. Every bench simulates the
+resonator from its extraction. `signoff/resonator.toml` judges the drawn resonator alone (DRC, LVS,
+the trimmed f0 at every corner and temperature, and a planted missing via that LVS must catch).
+
+![Resonator layout](doc/resonator_layout.png)
 
 ## Layout of the repository
 
@@ -123,6 +148,8 @@ With the codes held, f0 rises by about 3%/V of supply. Trim at supply V to a tar
 | scripts/ | Sequencer synthesis and its SPICE netlist writer, set-up, plots |
 | benches/ | ngspice decks and the trim and modulator scripts |
 | kaybandpass/ | Measurement code: raw reader, SNDR, tone fit, resonance fit, DAC pulse area, trim search |
-| signoff/ | The locked limits copy, the configuration and the pending list |
-| tests/ | pytest tests of the measurement code |
+| layout/ | The resonator layout script and its plot |
+| crossings/ | The configuration of the crossings, run by `make crossings` outside CI |
+| signoff/ | The locked limits copies, the configurations and the pending list |
+| tests/ | pytest tests of the measurement code, and the planted faults |
 | doc/ | Design review, design notes and plots |

@@ -1,0 +1,46 @@
+# Crossings
+
+Each block's shortest bench was run once at the two crossings of the specification's ranges that
+the nominal corners leave out. `make crossings` runs them from `crossings/crossings.toml`, which CI
+does not run. The resonator is simulated from its extraction, every other block from its SPICE
+netlist. The figures below come from one `signoff run crossings/crossings.toml` of the design as
+committed with 29 fixed capacitor units a node.
+
+| Crossing | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold_rc_low | ss | 1.71 V | -40 C | low |
+| ff_hot_rc_high | ff | 1.71 V | 85 C | high |
+
+| Row | Limit | ss_cold_rc_low | ff_hot_rc_high |
+|---|---|---|---|
+| f0_trimmed (trim) | within +/-1% | -0.30% (FTRIM 58) | -0.95% (FTRIM 6) |
+| q_trimmed (trim) | at least 60 | 103.0 | 119.6 |
+| q_ringing (trim) | at least 60 | 102.5 | 121.7 |
+| loop_stability (loops) | at least 45 deg | 67.5 deg | 70.0 deg |
+| bias_settling (wakeup) | at most 1.2 us | 0.62 us | 0.59 us |
+| powerdown_current (pd) | at most 2 uA | 0.11 uA | 0.16 uA |
+| chord_gm (gm_sweep) | at least 0.99 | 1.001 | 0.998 |
+| headroom (headroom) | at least 0 mV | 49.9 mV | -20.7 mV, missed |
+| dac_symbol_asymmetry (dac) | at most 0.1% | 0.0999% | 0.029% |
+| symbol_third (symbol) | 0.5 to 1.5 | 0.56 | 0.42, missed |
+
+## What failed and what was mended
+
+The first run, with 35 fixed units a node, put f0 at ff_hot_rc_high 1.29% low even at FTRIM = 0,
+because the drawn wiring adds about 14 units of fixed capacitance to each node and the codes in use
+had slid to the bottom of the bank. Six units came off each node's fixed part, and the codes in use
+now run from 6 at ff_hot_rc_high to 58 at ss_cold_rc_low.
+
+Three figures are still open at the crossings and stand in `signoff/pending`:
+
+- headroom at ff_hot_rc_high: the DAC's PMOS cascodes leave their saturation by 21 mV at the node
+  peak. VBPC also sets the Gm cells' cascodes, which want it no higher, so the DAC's cascodes need a
+  gate line of their own or a longer device.
+- symbol_third at ff_hot_rc_high (0.42, and 0.56 at ss_cold_rc_low): the symbol bench holds
+  FTRIM = 32 and QTRIM = 0, where f0 lies far from fs/4 at these crossings, so the third sample's
+  ratio drifts from 1.
+  The bench checks the loop's sign, and its first sample (symbol_first) reads 0.35 V and 0.38 V
+  at the two crossings.
+- f0_trimmed at ff_hot_rc_high and dac_symbol_asymmetry at ss_cold_rc_low are met with almost no
+  margin (-0.95% against 1%, 0.0999% against 0.1%). The first comes from the bank's 1.5% step at low
+  codes, the second from the DAC's edge balance, which is tuned at the nominal corners.
