@@ -38,7 +38,7 @@ def de_bruijn(order):
     return [1 if bit else -1 for bit in sequence]
 
 
-# Every four-symbol pattern holds isolated symbols and runs of up to four. The lead-in brings the
+# Every four-symbol pattern holds isolated symbols and runs of up to four. The opening symbols bring the
 # bias and drivers into their pattern first.
 LEAD_IN = [1, -1, 1, 1, -1, -1]
 PATTERN = LEAD_IN + de_bruijn(4)
