@@ -197,7 +197,8 @@ Review of the first cut
        past 60 minutes.
      - Large devices are drawn with few fingers and the input pairs and cascodes share their
        diffusion. The extraction holds 199 transistors against 209 schematic devices.
-     - .ci/run's printed time; transient_s of the modulator bench on the extraction
+     - .ci/run's printed time (31 minutes on a clean clone); transient_s of the modulator bench
+       on the extraction (16 to 17 minutes a corner)
    * - C9
      - low
      - gm_sweep drove the cell at 1.0 V, cm_offset typed its offset, the Q cell's divider

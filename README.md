@@ -49,11 +49,9 @@ the corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, resistors and capacitors hi
 | Comparator offset sigma (stretch) | 3.3 mV, 30 samples | at most 5 mV | comparator |
 | Drawn resonator alone: DRC, LVS, trimmed f0 | clean, matched, -0.77% to +0.46% | +/- 1% | resonator.toml |
 
-The figures come from one `signoff run signoff/kaybandpass.toml` and one
-`signoff run signoff/resonator.toml`. The first ended `SIGNOFF FAIL` on two items that were then
-mended: the cm_offset bench still probed the Gm loads by their former low-threshold model name, and
-tone_level was still judged at ss and ff. The cm_offset figure above therefore comes from a
-`signoff sim` of that bench alone at tt after the fix. Each whole-circuit transient of 64 + 512 clocks took 16 to 17
+The figures come from one `make check` run on a clean clone with an empty HOME, as CI runs it. It
+took 31 minutes on 8 cores and ended `SIGNOFF OPEN` for `signoff/kaybandpass.toml` (every failing
+row is on the pending list) and `SIGNOFF PASS` for `signoff/resonator.toml`. Each whole-circuit transient of 64 + 512 clocks took 16 to 17
 minutes of one core on the extracted resonator (transient_s in the modulator bench). The spectrum in
 `doc/spectrum_tt.png` was plotted by `scripts/plot_spectrum.py` from the bit stream of that run's
 modulator bench at tt. The crossings of the supply, temperature and passive ranges are in
