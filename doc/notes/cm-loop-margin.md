@@ -16,3 +16,7 @@ same W/L (XM5, XM6 w = 40, l = 0.5 and the diode XM17 w = 8, l = 0.5), which cut
 capacitance about four times, and the sense resistors went to 40 um. The loops bench now reads
 62.8 degrees at ff, 68.5 at tt and 73.6 at ss (node A, FTRIM = 0, the worst of both nodes and
 both ends of the bank), and the node common mode stays at 1.00 V at ss.
+
+The loads later moved to standard threshold and VCM to 0.625 of VDDA (doc/notes/gm-load-headroom.md).
+On the extracted resonator the loops bench then read 61.9 degrees at ff, 66.8 at tt and 73.2 at ss,
+and the node common mode sits at 0.97 V at ss.
