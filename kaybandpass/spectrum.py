@@ -91,8 +91,12 @@ def sndr(samples, fs, f_tone, f_center, bandwidth, lobe_bins=MAIN_LOBE_BINS):
     if np.count_nonzero(noise) < 2 * lobe_bins:
         raise ValueError("band holds too few noise bins for this record length")
 
-    signal_power = float(np.sum(spectrum[tone]))
-    noise_power = float(np.sum(spectrum[noise]))
+    # Count the noise under the tone's bins at the mean of the other in-band bins
+    # On a short record the tone's bins are a large share of the band, so leaving them out reads high.
+    noise_density = float(np.mean(spectrum[noise]))
+    tone_bins = int(np.count_nonzero(tone))
+    noise_power = noise_density * int(np.count_nonzero(in_band))
+    signal_power = float(np.sum(spectrum[tone])) - noise_density * tone_bins
     if signal_power <= 0 or noise_power <= 0:
         raise ValueError("signal or noise power is zero")
     return SndrResult(

@@ -60,10 +60,35 @@ def test_sndr_of_known_noise(bandwidth, offset_bins):
     amplitude, noise_rms = 0.5, 0.05
     samples, frequency = tone_with_noise(amplitude, noise_rms, 16532, seed=7, offset_bins=offset_bins)
     result = sndr(samples, FS, frequency, 10.7e6, bandwidth)
-    expected = expected_sndr_db(amplitude, noise_rms, result.band_bins - 9)
+    expected = expected_sndr_db(amplitude, noise_rms, result.band_bins)
     print(f"band {bandwidth:.0f} Hz: SNDR {result.sndr_db:.2f} dB, expected {expected:.2f} dB")
     assert result.sndr_db == pytest.approx(expected, abs=1.0)
     assert result.tone_dbfs == pytest.approx(20 * np.log10(amplitude), abs=0.05)
+
+
+@pytest.mark.parametrize("length, bandwidth", [(512, 2e6), (65536, 200e3)])
+def test_sndr_counts_noise_under_the_tone(length, bandwidth):
+    # White noise of known density; on 512 clocks the tone's nine bins are 9 of the band's 23
+    amplitude, noise_rms, seeds = 0.5, 0.05, 40
+    resolution = FS / length
+    tone_bin = int(round(10.7e6 / resolution)) + 1
+    frequency = tone_bin * resolution
+    n = np.arange(length)
+    signal, noise = [], []
+    for seed in range(seeds):
+        generator = np.random.default_rng(100 + seed)
+        samples = amplitude * np.sin(2 * np.pi * frequency / FS * n + 0.2 * seed)
+        samples = samples + noise_rms * generator.standard_normal(length)
+        result = sndr(samples, FS, frequency, 10.7e6, bandwidth)
+        signal.append(result.signal_power)
+        noise.append(result.noise_power)
+    noise_in_band = noise_rms**2 * 2 / length * result.band_bins
+    expected = 10 * np.log10(amplitude**2 / 2 / noise_in_band)
+
+    # Average powers, not decibels, because the log of a few noise bins is biased
+    mean = 10 * np.log10(np.mean(signal) / np.mean(noise))
+    print(f"{length} clocks, {result.band_bins} band bins: mean SNDR {mean:.2f} dB, expected {expected:.2f} dB")
+    assert mean == pytest.approx(expected, abs=0.4)
 
 
 def test_sndr_sees_doubled_noise_power():
