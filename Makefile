@@ -5,7 +5,7 @@ CONFIG := signoff/kaybandpass.toml
 TYPICAL_RUN := build/signoff/kaybandpass.sim.modulator/spec/modulator/tt
 export TMPDIR := /tmp
 
-.PHONY: all setup build sequencer layout layout-plot typical test signoff check crossings clean
+.PHONY: all setup build sequencer layout layout-plot typical test flow signoff check crossings clean
 
 all: build
 
@@ -46,6 +46,10 @@ typical: setup build
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# sequencer through the kit's stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 signoff: build
 	signoff run $(CONFIG)

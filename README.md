@@ -60,7 +60,7 @@ modulator bench at tt. The crossings of the supply, temperature and passive rang
 ![Bit-stream spectrum at tt](doc/spectrum_tt.png)
 
 The comparator offset is a stretch row and gates nothing. The rows that are not met yet, and
-the parts of the design that are not built yet (the model, the logic bench and the flow), are
+the parts of the design that are not built yet (the model and the logic bench), are
 listed in `signoff/pending`, which CI prints. The notes in `doc/notes/` give the cause of each
 design failure met on the way, and `doc/design_review.rst` lists the review findings with the
 bench that covers each.
@@ -137,6 +137,24 @@ the trimmed f0 at every corner and temperature, and a planted missing via that L
 
 ![Resonator layout](doc/resonator_layout.png)
 
+## Sequencer place and route
+
+The wake-up sequencer in `rtl/sequencer.sv` is placed and routed by the kit's stock OpenROAD flow
+on sky130hd with a 23.364 ns clock and a 5% derate on every cell and net. It is timed at two
+Liberty corners that enclose the supply and temperature ranges: ss at -40 C and 1.60 V (slow) and
+ff at -40 C and 1.95 V (fast). `make flow` runs it in `build/flow`, and the `flow` bench of
+`signoff/kaybandpass.toml` runs the same script. One run of that bench alone
+(`signoff sim signoff/kaybandpass.toml flow`) took 2.5 minutes on 2 cores and gave:
+
+| Figure | Result | Limit |
+|---|---|---|
+| Detailed-route DRC and antenna violations | 0 | 0 |
+| Worst setup or hold slack, slow corner | 0.83 ns (hold) | at least 0 |
+| Worst setup or hold slack, fast corner | 0.27 ns (hold) | at least 0 |
+
+PD is asynchronous to CLK, so its release is only bounded to half a clock period, and that bound
+sets the setup slack (11.0 ns at the slow corner).
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -147,6 +165,7 @@ the trimmed f0 at every corner and temperature, and a planted missing via that L
 | benches/ | ngspice decks and the trim and modulator scripts |
 | kaybandpass/ | Measurement code: raw reader, SNDR, tone fit, resonance fit, DAC pulse area, trim search |
 | layout/ | The resonator layout script and its plot |
+| flow/ | The sequencer's OpenROAD flow configuration, constraints and run script |
 | crossings/ | The configuration of the crossings, run by `make crossings` outside CI |
 | signoff/ | The locked limits copies, the configurations and the pending list |
 | tests/ | pytest tests of the measurement code, and the planted faults |
