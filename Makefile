@@ -70,5 +70,24 @@ check: setup build test
 crossings: setup build
 	signoff run crossings/crossings.toml
 
+# SNDR against input level on the model at ss, for the datasheet
+SWEEPS := build/sweeps
+level-sweep: setup build
+	signoff sim $(CONFIG) model --corner ss --out $(SWEEPS)/model.ss
+	$(PYTHON) scripts/level_sweep.py $(SWEEPS)/model.ss/spec/model/ss/parameters.json \
+	  --plot doc/sndr_level_ss.png --title "SNDR against level, loop model at ss (make level-sweep)"
+
+# Cost of equal DAC weights under the measured excess delay, at each corner
+excess-delay: setup build
+	for corner in tt ss ff; do \
+	  signoff sim $(CONFIG) model --corner $$corner --out $(SWEEPS)/model.$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/excess_delay.py $(SWEEPS)/model.tt/spec/model/tt/parameters.json \
+	  $(SWEEPS)/model.ss/spec/model/ss/parameters.json $(SWEEPS)/model.ff/spec/model/ff/parameters.json
+
+# Whole circuit and model at -40 dBFS, outside CI
+low-level: setup build
+	signoff run sweeps/sweeps.toml
+
 clean:
 	rm -rf build

@@ -66,8 +66,10 @@ while pass < 2
 end
 let offset_mv = 1000 * (trip[0] + trip[1]) / 2
 let hysteresis_mv = 1000 * abs(trip[0] - trip[1])
+let hysteresis_signed_mv = 1000 * (trip[1] - trip[0])
 print offset_mv
 print hysteresis_mv
+print hysteresis_signed_mv
 
 * decide 1 mV past the trip point after a -20 mV decision, on the clock edge at 72.09 ns
 let overdrive = trip[1] + 1m

@@ -56,6 +56,7 @@ print node_cm_v
 alter VCMI dc = $&node_cm_v
 dc VD -0.6 0.6 0.01
 let iout = i(VOUT)
+wrdata gm_curve.txt iout
 let g = deriv(iout)
 meas dc gsmall find g at=0
 meas dc ipos find iout at=0.46

@@ -15,6 +15,10 @@ Vinn vinn_source 0 dc 1.0 ac -0.5 pulse(1.0 0.99 100n 1n 1n 46n 1)
 Rinp vinp_source VINP 200
 Rinn vinn_source VINN 200
 
+* test currents into each node pair, zero but in the model's node fit
+Iprobe_a AN AP dc 0 ac 0
+Iprobe_b BN BP dc 0 ac 0
+
 * static controls; trim bits follow ftrim and qtrim, and a search sets them by alter
 .param ftrim=32 qtrim=0
 Vpd PD 0 0

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Whole-circuit modulator bench"""
 
+import argparse
 import os
 import subprocess
 import time
@@ -8,7 +9,8 @@ import time
 import numpy as np
 
 from trimming import ROOT, Conditions, LoadedResonator, bits, search
-from kaybandpass import raw, spectrum
+import blocks
+from kaybandpass import model, raw, spectrum
 
 FS_HZ = 42.8e6
 PERIOD_S = 1 / FS_HZ
@@ -20,10 +22,15 @@ F0_HZ = 10.7e6
 BAND_HZ = 2e6
 SETTLE_CLOCKS = 64
 CLOCKS_IN_POWER_DOWN = 3
+
+# A 512-clock record's SNDR moves by about 2 dB (one sigma) with the noise that the model adds, because
+# the loop is chaotic, so the model's figure is taken over several seeds
+MODEL_SEEDS = 16
 FIRST_EDGE_S = 5e-9
 
 # -3 dBFS at the bit stream is 90 mV peak differential at the input
-AMPLITUDE_V = 0.090 / 2
+LEVEL_DBFS = -3.0
+MINUS_3_DBFS_V = 0.090
 INPUT_COMMON_MODE_V = 1.0
 
 
@@ -48,7 +55,7 @@ def clock_edge(n):
 STOP_S = clock_edge(LAST_CLOCK + 1) + 2e-9
 
 
-def deck(conditions, ftrim, qtrim):
+def deck(conditions, ftrim, qtrim, amplitude):
     vddd = conditions.vddd
     levels = [f"Vftrim{bit} FTRIM{bit} 0 {value * vddd}" for bit, value in enumerate(bits(ftrim, 6))]
     levels += [f"Vqtrim{bit} QTRIM{bit} 0 {value * vddd}" for bit, value in enumerate(bits(qtrim, 4))]
@@ -62,8 +69,8 @@ def deck(conditions, ftrim, qtrim):
         f'.include "{ROOT}/benches/fixtures.spice"',
         "",
         "* input tone, 200 ohm a side",
-        f"Vinp vinp_source 0 sin({INPUT_COMMON_MODE_V} {AMPLITUDE_V} {F_TONE_HZ} 0 0 0)",
-        f"Vinn vinn_source 0 sin({INPUT_COMMON_MODE_V} {-AMPLITUDE_V} {F_TONE_HZ} 0 0 0)",
+        f"Vinp vinp_source 0 sin({INPUT_COMMON_MODE_V} {amplitude / 2:.6g} {F_TONE_HZ} 0 0 0)",
+        f"Vinn vinn_source 0 sin({INPUT_COMMON_MODE_V} {-amplitude / 2:.6g} {F_TONE_HZ} 0 0 0)",
         "Rinp vinp_source VINP 200",
         "Rinn vinn_source VINN 200",
         "",
@@ -102,7 +109,45 @@ def clock_of(event_s, edges_s):
     return int(np.count_nonzero((edges_s > RELEASE_S) & (edges_s <= event_s)))
 
 
+def model_records(parameters, amplitude):
+    """The model's bit streams for the same input and clocks as the whole circuit, one for each noise seed.
+
+    The model starts at rest when SHORT releases the nodes on clock 56. DOUT in clock n holds the
+    decision of clock n - 1, so the record's clocks 65 to 576 are the model's decisions 8 to 519.
+    """
+    release = 56
+    first = SETTLE_CLOCKS + 1 - 1 - release
+    records = []
+    for seed in range(1, MODEL_SEEDS + 1):
+        run = model.run(parameters, amplitude, F_TONE_HZ, first + RECORD, start_s=clock_edge(release), seed=seed)
+        records.append(run.decisions[first:first + RECORD])
+    return records
+
+
+def model_figures(records):
+    """Tone and SNDR of the model over its seeds, from mean amplitudes and mean powers."""
+    amplitudes, signal, noise, single = [], [], [], []
+    for bits in records:
+        amplitudes.append(spectrum.fit_tone(bits, FS_HZ, F_TONE_HZ).amplitude)
+        try:
+            found = spectrum.sndr(bits, FS_HZ, F_TONE_HZ, F0_HZ, BAND_HZ)
+        except ValueError as error:
+            print(f"model record without an SNDR: {error}", flush=True)
+            continue
+        signal.append(found.signal_power)
+        noise.append(found.noise_power)
+        single.append(found.sndr_db)
+    tone = 20 * np.log10(np.mean(amplitudes))
+    if len(single) < len(records):
+        return tone, None, None
+    return tone, 10 * np.log10(np.mean(signal) / np.mean(noise)), float(np.std(single))
+
+
 def main():
+    parser = argparse.ArgumentParser(description="Whole-circuit modulator bench")
+    parser.add_argument("--level-dbfs", type=float, default=LEVEL_DBFS, help="input level, read at the bit stream")
+    arguments = parser.parse_args()
+    amplitude = MINUS_3_DBFS_V * 10 ** ((arguments.level_dbfs - LEVEL_DBFS) / 20)
     conditions = Conditions()
     folder = conditions.folder
 
@@ -110,19 +155,34 @@ def main():
     resonator = LoadedResonator(conditions)
     result = search(resonator)
 
-    # Run the whole circuit
+    # Start the whole circuit
     deck_path = folder / "modulator.sp"
-    deck_path.write_text(deck(conditions, result.ftrim, result.qtrim) + "\n")
+    deck_path.write_text(deck(conditions, result.ftrim, result.qtrim, amplitude) + "\n")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    print(f"whole circuit at {conditions}: {LAST_CLOCK} clocks after power-down, tone {F_TONE_HZ / 1e6:.4f} MHz",
+    print(f"whole circuit at {conditions}: {LAST_CLOCK} clocks after power-down, tone {F_TONE_HZ / 1e6:.4f} MHz, "
+          f"{amplitude * 1e3:.3f} mV peak differential ({arguments.level_dbfs:+.1f} dBFS nominal)",
           flush=True)
-    start = time.process_time()
     wall = time.time()
-    with open(folder / "modulator.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    log = open(folder / "modulator.log", "w")
+    whole = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+    # Take the model's parameters from block runs meanwhile, at the same codes
+    # The block decks write their own files, so they share the folder with the whole-circuit run.
+    print("block runs for the model, beside the whole-circuit run", flush=True)
+    try:
+        parameters = blocks.loop_parameters(conditions, resonator)
+    except BaseException:
+        whole.kill()
+        raise
+    (folder / "parameters.json").write_text(parameters.to_json() + "\n")
+    modelled = model_records(parameters, amplitude)
+
+    # Wait for the whole circuit
+    done = whole.wait()
+    log.close()
     spent = time.time() - wall
     text = (folder / "modulator.log").read_text(errors="replace")
-    if done.returncode != 0 or "simulation(s) aborted" in text or "Error" in text:
+    if done != 0 or "simulation(s) aborted" in text or "Error" in text:
         raise SystemExit(f"whole-circuit run failed, see {folder / 'modulator.log'}")
     print(f"transient took {spent:.0f} s", flush=True)
 
@@ -158,8 +218,22 @@ def main():
     current = -(np.real(data["i(vdda)"]) + np.real(data["i(vddd)"]))
     average_a = np.trapezoid(current[window], time_s[window]) / (time_s[window][-1] - time_s[window][0])
 
+    # Compare the model over the same clocks
+    np.savetxt(folder / "model_bits.txt", np.array(modelled).T, fmt="%d")
+    model_tone, model_sndr, model_spread = model_figures(modelled)
+    print(f"model over the same {RECORD} clocks, {MODEL_SEEDS} noise seeds: tone {model_tone:.3f} dBFS"
+          + (f", SNDR {model_sndr:.2f} dB, {model_spread:.2f} dB sigma from seed to seed" if model_sndr else
+             ", no SNDR"), flush=True)
+    blocks.print_parameters(parameters)
+
     print(f"sndr_2mhz_db = {measured.sndr_db:.3f}")
     print(f"tone_dbfs = {tone.dbfs:.3f}")
+    print(f"model_tone_dbfs = {model_tone:.3f}")
+    print(f"tone_delta_db = {tone.dbfs - model_tone:.3f}")
+    if model_sndr is not None:
+        print(f"model_sndr_2mhz_db = {model_sndr:.3f}")
+        print(f"model_sndr_sigma_db = {model_spread:.3f}")
+        print(f"sndr_delta_db = {measured.sndr_db - model_sndr:.3f}")
     print(f"release_clock = {release_clock}")
     print(f"valid_clock = {valid_clock}")
     print(f"idd_ma = {abs(average_a) * 1e3:.4f}")

@@ -92,22 +92,13 @@ class EdgeCharges:
     counts: tuple
 
 
-def edge_charges(time, current, start, period, symbols, reference=0.0):
-    """Split the window charges of a symbol sequence into steady symbols and transitions.
-
-    symbols[k] is the symbol in the clock window that starts at start + k * period, and the
-    first window has no known predecessor, so it is left out. asymmetry is the sum of the two
-    excesses over unit: the charge that every transition pair leaves behind, as a fraction of a
-    symbol. spread is the largest departure of any window from the mean of its class over unit,
-    which is large when a transition's effect outlasts its window.
-    """
+def _classes(time, current, start, period, symbols, reference=0.0):
+    """Window charges after the first, and the windows of each pair of previous and present symbol."""
     symbols = np.asarray(symbols)
     if symbols.ndim != 1 or not set(np.unique(symbols).tolist()) <= {-1, 1}:
         raise ValueError("symbols must be a 1-D sequence of -1 and +1")
     charges = clock_charges(time, current, start, period, symbols.size, reference)
-    previous, present, charges = symbols[:-1], symbols[1:], charges[1:]
-
-    # group windows by their symbol and the one before
+    previous, present = symbols[:-1], symbols[1:]
     classes = {
         "plus": (previous == 1) & (present == 1),
         "minus": (previous == -1) & (present == -1),
@@ -117,6 +108,49 @@ def edge_charges(time, current, start, period, symbols, reference=0.0):
     empty = [name for name, members in classes.items() if not np.any(members)]
     if empty:
         raise ValueError(f"sequence has no {' or '.join(empty)} window")
+    return charges[1:], classes
+
+
+def window_means(time, current, start, period, symbols):
+    """Mean window charge of each class (plus, minus, rise, fall), signed, whatever the output's polarity."""
+    charges, classes = _classes(time, current, start, period, symbols)
+    return {name: float(np.mean(charges[members])) for name, members in classes.items()}
+
+
+def switching_delays(time, current, start, period, symbols):
+    """Mean time from the window's start to the current's midpoint between the steady levels, per direction.
+
+    Rise means a change from -1 to +1 in the symbol, whichever way the current moves.
+    """
+    time, current = _check(time, current)
+    means = window_means(time, current, start, period, symbols)
+    middle = (means["plus"] + means["minus"]) / 2 / period
+    delays = {"rise": [], "fall": []}
+    for index in range(1, len(symbols)):
+        if symbols[index] == symbols[index - 1]:
+            continue
+        begin = start + index * period
+        inside = (time >= begin) & (time <= begin + period / 2)
+        if np.count_nonzero(inside) < 2:
+            raise ValueError("too few time points in a transition window")
+        moving_up = (means["plus"] > means["minus"]) == (symbols[index] == 1)
+        found = crossings(time[inside], current[inside], middle, rising=moving_up)
+        if found.size == 0:
+            raise ValueError(f"no switching in the window at {begin:.6g} s")
+        delays["rise" if symbols[index] == 1 else "fall"].append(found[0] - begin)
+    return {name: float(np.mean(values)) for name, values in delays.items()}
+
+
+def edge_charges(time, current, start, period, symbols, reference=0.0):
+    """Split the window charges of a symbol sequence into steady symbols and transitions.
+
+    symbols[k] is the symbol in the clock window that starts at start + k * period, and the
+    first window has no known predecessor, so it is left out. asymmetry is the sum of the two
+    excesses over unit: the charge that every transition pair leaves behind, as a fraction of a
+    symbol. spread is the largest departure of any window from the mean of its class over unit,
+    which is large when a transition's effect outlasts its window.
+    """
+    charges, classes = _classes(time, current, start, period, symbols, reference)
     means = {name: float(np.mean(charges[members])) for name, members in classes.items()}
 
     # derive the unit, offset and excesses

@@ -17,6 +17,7 @@ class SndrResult:
     noise_power: float
     tone_bin: int
     band_bins: int
+    upper_bound: bool = False
 
 
 @dataclass
@@ -96,9 +97,18 @@ def sndr(samples, fs, f_tone, f_center, bandwidth, lobe_bins=MAIN_LOBE_BINS):
     noise_density = float(np.mean(spectrum[noise]))
     tone_bins = int(np.count_nonzero(tone))
     noise_power = noise_density * int(np.count_nonzero(in_band))
-    signal_power = float(np.sum(spectrum[tone])) - noise_density * tone_bins
-    if signal_power <= 0 or noise_power <= 0:
-        raise ValueError("signal or noise power is zero")
+    # Take noise 120 dB under the record's power as none, which is the window's leakage of a pattern
+    if noise_power <= 1e-12 * float(np.sum(spectrum)):
+        raise ValueError("band holds no noise")
+
+    # A tone under the noise leaves nothing after the subtraction; its bins then bound the SNDR from above
+    tone_power = float(np.sum(spectrum[tone]))
+    signal_power = tone_power - noise_density * tone_bins
+    upper_bound = signal_power <= 0
+    if upper_bound:
+        signal_power = tone_power
+    if signal_power <= 0:
+        raise ValueError("tone bins hold no power")
     return SndrResult(
         sndr_db=10 * np.log10(signal_power / noise_power),
         tone_dbfs=10 * np.log10(signal_power / FULL_SCALE_POWER),
@@ -106,6 +116,7 @@ def sndr(samples, fs, f_tone, f_center, bandwidth, lobe_bins=MAIN_LOBE_BINS):
         noise_power=noise_power,
         tone_bin=tone_bin,
         band_bins=int(np.count_nonzero(in_band)),
+        upper_bound=bool(upper_bound),
     )
 
 

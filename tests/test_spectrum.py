@@ -45,7 +45,8 @@ def test_window_is_periodic_four_term():
 
 def test_full_scale_tone_reads_zero_dbfs():
     n = np.arange(LENGTH)
-    result = sndr(np.sin(2 * np.pi * 16532 / LENGTH * n), FS, 16532 * RESOLUTION, 10.7e6, 2e6)
+    noise = 1e-4 * np.random.default_rng(4).standard_normal(LENGTH)
+    result = sndr(np.sin(2 * np.pi * 16532 / LENGTH * n) + noise, FS, 16532 * RESOLUTION, 10.7e6, 2e6)
     assert result.tone_dbfs == pytest.approx(0.0, abs=0.01)
 
 
@@ -147,3 +148,18 @@ def test_record_with_nan_is_refused():
     samples[100] = np.nan
     with pytest.raises(ValueError):
         sndr(samples, FS, frequency, 10.7e6, 2e6)
+
+
+def test_tone_under_the_noise_gives_an_upper_bound():
+    generator = np.random.default_rng(5)
+    samples = 0.3 * generator.standard_normal(LENGTH)
+    result = sndr(samples, FS, 16532 * RESOLUTION, 10.7e6, 200e3)
+    print(f"no tone: SNDR at most {result.sndr_db:.2f} dB, upper bound {result.upper_bound}")
+    assert result.upper_bound
+    assert result.sndr_db < 0
+
+
+def test_pattern_with_no_noise_in_band_is_refused():
+    samples = np.ones(LENGTH)
+    with pytest.raises(ValueError):
+        sndr(samples, FS, 16532 * RESOLUTION, 10.7e6, 200e3)

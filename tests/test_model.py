@@ -1,0 +1,252 @@
+# Loop model tests
+
+import dataclasses
+import json
+import math
+
+import numpy as np
+import pytest
+
+from kaybandpass import model, parameters, spectrum
+
+FS = model.CLOCK_HZ
+SHORT_RECORD = 16384
+
+
+def figure(values, record=model.RECORD, level=-3.0, seed=1):
+    found, _ = model.sndr(values, level, record=record, seed=seed)
+    return found.sndr_db
+
+
+def prototype_sndr(level_dbfs, record, offset_bins, settle=64):
+    # Discrete-time prototype H = z^-2 / (1 + z^-2) with one-bit feedback, NTF = 1 + z^-2
+    frequency = model.tone_frequency(record, offset_bins)
+    n = np.arange(record + settle)
+    u = 10 ** (level_dbfs / 20) * np.sin(2 * np.pi * frequency / FS * n)
+    x = np.zeros(n.size)
+    y = -np.ones(n.size)
+    for k in range(2, n.size):
+        x[k] = -x[k - 2] + u[k - 2] + y[k - 2]
+        y[k] = 1.0 if x[k] > 0 else -1.0
+    return spectrum.sndr(y[settle:], FS, frequency, model.F0_HZ, model.CHANNEL_HZ).sndr_db
+
+
+def test_ideal_loop_matches_its_discrete_prototype():
+    # Impulse invariance: the continuous loop with one clock of delay shapes like 1 + z^-2.
+    # A lossless loop's figure moves by a few dB with the tone, so compare the mean over five tones.
+    offsets = (2, 9, 15, 25, 32)
+    continuous = [model.sndr(model.ideal(), -3.0, record=SHORT_RECORD, offset_bins=offset)[0].sndr_db
+                  for offset in offsets]
+    discrete = [prototype_sndr(-3.0, SHORT_RECORD, offset) for offset in offsets]
+    print("continuous " + " ".join(f"{value:.2f}" for value in continuous))
+    print("discrete   " + " ".join(f"{value:.2f}" for value in discrete))
+    assert np.mean(continuous) == pytest.approx(np.mean(discrete), abs=1.0)
+
+
+def test_ideal_tone_reads_minus_three_dbfs():
+    found, run = model.sndr(model.ideal(q=120), -3.0)
+    print(f"tone {found.tone_dbfs:.3f} dBFS, node peaks {run.node_a_peak_v:.3f} and {run.node_b_peak_v:.3f} V")
+    assert found.tone_dbfs == pytest.approx(-3.0, abs=0.3)
+
+
+@pytest.mark.xfail(reason="listed miss: the model and its discrete prototype both read 58.9 to 61.9 dB over "
+                          "tone offsets of 5 to 129 bins, against the architecture's 56.8 dB with infinite Q "
+                          "(doc/notes/model-ideal-figures.md)", strict=False)
+def test_architecture_figure_infinite_q():
+    value = figure(model.ideal())
+    print(f"infinite Q: {value:.2f} dB against 56.8 dB")
+    assert value == pytest.approx(56.8, abs=1.0)
+
+
+@pytest.mark.xfail(reason="listed miss: 54.6 dB against the architecture's 53.5 dB at this tone "
+                          "(doc/notes/model-ideal-figures.md)", strict=False)
+def test_architecture_figure_q120_f0_low():
+    value = figure(model.ideal(q=120, f0_error=-0.0085))
+    print(f"Q 120, f0 0.85% low: {value:.2f} dB against 53.5 dB")
+    assert value == pytest.approx(53.5, abs=1.0)
+
+
+def test_architecture_figure_q120():
+    value = figure(model.ideal(q=120))
+    print(f"Q 120: {value:.2f} dB against 58.7 dB")
+    assert value == pytest.approx(58.7, abs=1.0)
+
+
+def test_lower_q_costs_about_what_the_architecture_says():
+    # Q 120 to 60 with f0 0.85% low: 53.5 to 51.2 dB in the architecture's loop
+    high = figure(model.ideal(q=120, f0_error=-0.0085))
+    low = figure(model.ideal(q=60, f0_error=-0.0085))
+    print(f"Q 120 {high:.2f} dB, Q 60 {low:.2f} dB")
+    assert 1.0 <= high - low <= 4.0
+
+
+def test_f0_error_costs_noise_shaping():
+    # A notch 107 kHz off the channel's centre lifts first-order shaped noise about 4.4 times
+    centred = figure(model.ideal(q=120), record=SHORT_RECORD)
+    off = figure(model.ideal(q=120, f0_error=0.01), record=SHORT_RECORD)
+    print(f"f0 centred {centred:.2f} dB, 1% high {off:.2f} dB")
+    assert 3.0 <= centred - off <= 10.0
+
+
+def test_weaker_dac_output_costs_snr():
+    base = model.ideal(q=120)
+    weak = dataclasses.replace(base.dac_b, plus_a=base.dac_b.plus_a * 0.95, minus_a=base.dac_b.minus_a * 0.95)
+    before = figure(base, record=SHORT_RECORD)
+    after = figure(dataclasses.replace(base, dac_b=weak), record=SHORT_RECORD)
+    print(f"equal outputs {before:.2f} dB, output B 5% weaker {after:.2f} dB")
+    assert 0.3 <= before - after <= 12.0
+
+
+def test_comparator_offset_does_not_help():
+    base = model.ideal(q=120)
+    before = figure(base, record=SHORT_RECORD)
+    after = figure(dataclasses.replace(base, offset_v=0.05, hysteresis_v=0.01), record=SHORT_RECORD)
+    print(f"no offset {before:.2f} dB, 50 mV offset and 10 mV hysteresis {after:.2f} dB")
+    assert after <= before + 0.5
+
+
+def test_inverted_dac_output_breaks_the_loop():
+    base = model.ideal(q=120)
+    flipped = dataclasses.replace(base.dac_a, plus_a=base.dac_a.minus_a, minus_a=base.dac_a.plus_a)
+    value = figure(dataclasses.replace(base, dac_a=flipped), record=SHORT_RECORD)
+    print(f"output A inverted: {value:.2f} dB")
+    assert value < 45
+
+
+def test_noise_adds_at_its_density():
+    # Input noise for 50 dB SNR in the channel, on top of about 58.7 dB of shaped quantisation noise
+    base = model.ideal(q=120)
+    amplitude = base.full_scale_v() * 10 ** (-3 / 20)
+    density = math.sqrt(amplitude**2 / 2 / 10**5 / model.CHANNEL_HZ)
+    quiet = figure(base)
+    noisy = figure(dataclasses.replace(base, noise_v_per_rthz=density))
+    expected = -10 * math.log10(10**-5 + 10 ** (-quiet / 10))
+    print(f"noise-free {quiet:.2f} dB, with noise {noisy:.2f} dB, expected {expected:.2f} dB")
+    assert noisy == pytest.approx(expected, abs=1.0)
+
+
+def test_excess_delay_is_carried():
+    base = model.ideal(q=120)
+    late = dataclasses.replace(base.dac_a, rise_delay_s=5e-9, fall_delay_s=5e-9)
+    later = dataclasses.replace(base, dac_a=late, dac_b=late)
+    before = figure(base, record=SHORT_RECORD)
+    after = figure(later, record=SHORT_RECORD)
+    print(f"no excess delay {before:.2f} dB, 0.21 T {after:.2f} dB")
+    assert after < before - 1.0
+
+
+def test_parameters_round_trip_through_json():
+    base = model.ideal(q=120)
+    assert model.Parameters.from_json(base.to_json()) == base
+
+
+def test_missing_parameter_fails():
+    data = json.loads(model.ideal(q=120).to_json())
+    del data["gm_in_s"]
+    with pytest.raises(model.ParameterError):
+        model.Parameters.from_json(json.dumps(data))
+
+
+@pytest.mark.parametrize("change", [
+    {"capacitance_a_f": float("nan")},
+    {"capacitance_b_f": -1e-12},
+    {"gm_ba_s": 1e-4},
+    {"gm_in_s": 0.0},
+    {"noise_v_per_rthz": -1e-9},
+    {"clock_lead_s": 1e-9},
+    {"conductance_b_s": -1e-3},
+    {"compression": (-10.0,)},
+])
+def test_garbled_parameter_fails(change):
+    with pytest.raises(model.ParameterError):
+        dataclasses.replace(model.ideal(q=120), **change).check()
+
+
+def test_compression_fit_recovers_a_tanh_cell():
+    volts = np.linspace(-0.6, 0.6, 121)
+    current = 2e-4 * np.tanh(volts / 2.0)
+    coefficients, error = model.fit_compression(volts, current, 0.6, order=4)
+    chord = model.ideal()
+    chord = dataclasses.replace(chord, compression=coefficients, compression_limit_v=0.6)
+    print(f"coefficients {coefficients}, fit error {error:.2e}")
+    assert error < 1e-3
+    assert float(chord.chord(0.46)) == pytest.approx(2.0 * np.tanh(0.23), rel=1e-3)
+    assert coefficients[0] == pytest.approx(-1 / 12, rel=0.05)
+
+
+def test_compression_fit_refuses_a_short_curve():
+    volts = np.linspace(-0.1, 0.1, 21)
+    with pytest.raises(model.ParameterError):
+        model.fit_compression(volts, volts * 1e-4, 0.6)
+
+
+def two_node_responses(values, frequency):
+    s = 2j * np.pi * frequency
+    ra = values.conductance_a_s / values.capacitance_a_f
+    rb = values.conductance_b_s / values.capacitance_b_f
+    m12 = values.gm_ba_s / values.capacitance_a_f
+    m21 = values.gm_ab_s / values.capacitance_b_f
+    d = s**2 + (ra + rb) * s + ra * rb - m12 * m21
+    into_a = ((s + rb) / (values.capacitance_a_f * d), m21 / (values.capacitance_a_f * d))
+    into_b = (m12 / (values.capacitance_b_f * d), (s + ra) / (values.capacitance_b_f * d))
+    from_input = (values.gm_in_s * into_a[0], values.gm_in_s * into_a[1])
+    return into_a, into_b, from_input
+
+
+def test_node_fit_recovers_unequal_nodes():
+    truth = dataclasses.replace(model.ideal(q=90, f0_error=-0.02), capacitance_a_f=1.62e-12, conductance_a_s=3e-7,
+                                gm_ab_s=1.08e-4, gm_ba_s=-0.93e-4, gm_in_s=1.04e-4)
+    frequency = np.linspace(9.4e6, 12e6, 49)
+    fit = parameters.fit_nodes(frequency, *two_node_responses(truth, frequency))
+    print(f"fit f0 {fit.f0_hz / 1e6:.4f} MHz, Q {fit.q:.2f}; truth {truth.f0_hz / 1e6:.4f} MHz, Q {truth.q:.2f}")
+    assert fit.capacitance_a_f == pytest.approx(1.62e-12, rel=1e-6)
+    assert fit.capacitance_b_f == pytest.approx(truth.capacitance_b_f, rel=1e-6)
+    assert fit.gm_ab_s == pytest.approx(1.08e-4, rel=1e-6)
+    assert fit.gm_ba_s == pytest.approx(-0.93e-4, rel=1e-6)
+    assert fit.conductance_a_s == pytest.approx(3e-7, rel=1e-4)
+    assert fit.conductance_b_s == pytest.approx(truth.conductance_b_s, rel=1e-4)
+    assert fit.gm_in_s == pytest.approx(1.04e-4, rel=1e-6)
+    assert fit.q == pytest.approx(truth.q, rel=1e-4)
+
+
+def test_node_fit_refuses_garbled_responses():
+    truth = model.ideal(q=90)
+    frequency = np.linspace(9.4e6, 12e6, 49)
+    into_a, into_b, from_input = two_node_responses(truth, frequency)
+    broken = (into_a[0].copy(), into_a[1])
+    broken[0][7] = np.nan
+    with pytest.raises(model.ParameterError):
+        parameters.fit_nodes(frequency, broken, into_b, from_input)
+    with pytest.raises(model.ParameterError):
+        parameters.fit_nodes(frequency[:20], into_a, into_b, from_input)
+
+
+def test_dac_output_splits_delay_from_residual():
+    period = 1 / FS
+    plus, minus, delay = 10e-6, -10e-6, 0.5e-9
+    residual = 2e-17
+    means = {
+        "plus": plus * period,
+        "minus": minus * period,
+        "rise": minus * delay + plus * (period - delay) + residual,
+        "fall": plus * delay + minus * (period - delay),
+    }
+    output = parameters.dac_output(means, {"rise": delay, "fall": delay}, period)
+    assert output.plus_a == pytest.approx(plus)
+    assert output.minus_a == pytest.approx(minus)
+    assert output.rise_residual_c == pytest.approx(residual, rel=1e-6)
+    assert output.fall_residual_c == pytest.approx(0.0, abs=1e-22)
+    with pytest.raises(model.ParameterError):
+        parameters.dac_output({"plus": 1e-13, "minus": -1e-13, "rise": 0.0}, {"rise": delay, "fall": delay}, period)
+    with pytest.raises(model.ParameterError):
+        parameters.dac_output(means, {"rise": delay, "fall": period}, period)
+
+
+def test_delay_weights_match_the_architecture():
+    # At an excess delay of 0.02 T the weights become 0.984 and 1.048 of nominal
+    a, b = model.delay_weights(0.02 / FS)
+    assert a == pytest.approx(0.984, abs=0.001)
+    assert b == pytest.approx(1.048, abs=0.001)
+    assert model.delay_weights(0.0) == pytest.approx((1.0, 1.0))
+    with pytest.raises(model.ParameterError):
+        model.delay_weights(-1e-9)
