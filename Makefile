@@ -55,12 +55,19 @@ signoff: build
 	signoff run $(CONFIG)
 
 # everything that CI runs
+# The configurations run side by side, because each one's time is set by its longest bench, and each
+# log is printed whole when both have ended.
 check: setup build test
-	@status=0; \
+	@mkdir -p build/check; status=0; pids=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/check/$$name.log 2>&1 & pids="$$pids $$!:$$config:$$name"; \
+	done; \
+	for entry in $$pids; do \
+	  pid=$${entry%%:*}; rest=$${entry#*:}; config=$${rest%%:*}; name=$${rest#*:}; \
+	  wait $$pid || status=1; \
+	  echo "== signoff run $$config"; cat build/check/$$name.log; \
 	done; \
 	echo "== open items (signoff/pending)"; \
 	grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'; \
@@ -69,6 +76,18 @@ check: setup build test
 # crossings of the supply, temperature and passive ranges, outside CI
 crossings: setup build
 	signoff run crossings/crossings.toml
+
+# datasheet curves on two cores, outside CI: trim curves at tt, wake-up at ss and tt
+CURVES := curves/curves.toml
+
+curves: setup build
+	mkdir -p build/curves
+	signoff sim $(CURVES) trim_curves --corner tt -j 1 --out build/curves/trim > build/curves/trim.log 2>&1 & trim=$$!; \
+	signoff sim $(CURVES) wakeup --corner ss,tt -j 1 --out build/curves/wakeup; wakeup=$$?; \
+	wait $$trim; trim_status=$$?; cat build/curves/trim.log; \
+	[ $$wakeup -eq 0 ] && [ $$trim_status -eq 0 ]
+	$(PYTHON) scripts/plot_curves.py build/curves/trim/spec/trim_curves/tt \
+	  build/curves/wakeup/spec/wakeup/ss build/curves/wakeup/spec/wakeup/tt --doc doc
 
 # SNDR against input level on the model at ss, for the datasheet
 SWEEPS := build/sweeps

@@ -23,6 +23,9 @@ BAND_HZ = 2e6
 SETTLE_CLOCKS = 64
 CLOCKS_IN_POWER_DOWN = 3
 
+# A tone counts as present while the bit stream carries it within 3 dB of the input level
+TONE_WINDOW_DB = 3.0
+
 # A 512-clock record's SNDR moves by about 2 dB (one sigma) with the noise that the model adds, because
 # the loop is chaotic, so the model's figure is taken over several seeds
 MODEL_SEEDS = 16
@@ -124,11 +127,14 @@ def model_records(parameters, amplitude):
     return records
 
 
-def model_figures(records):
-    """Tone and SNDR of the model over its seeds, from mean amplitudes and mean powers."""
+def model_figures(records, level_dbfs):
+    """Tone, share of seeds that carry the tone, and SNDR of the model, from mean amplitudes and mean powers."""
     amplitudes, signal, noise, single = [], [], [], []
+    present = 0
     for bits in records:
-        amplitudes.append(spectrum.fit_tone(bits, FS_HZ, F_TONE_HZ).amplitude)
+        fit = spectrum.fit_tone(bits, FS_HZ, F_TONE_HZ)
+        amplitudes.append(fit.amplitude)
+        present += abs(fit.dbfs - level_dbfs) <= TONE_WINDOW_DB
         try:
             found = spectrum.sndr(bits, FS_HZ, F_TONE_HZ, F0_HZ, BAND_HZ)
         except ValueError as error:
@@ -138,9 +144,10 @@ def model_figures(records):
         noise.append(found.noise_power)
         single.append(found.sndr_db)
     tone = 20 * np.log10(np.mean(amplitudes))
+    share = present / len(records)
     if len(single) < len(records):
-        return tone, None, None
-    return tone, 10 * np.log10(np.mean(signal) / np.mean(noise)), float(np.std(single))
+        return tone, share, None, None
+    return tone, share, 10 * np.log10(np.mean(signal) / np.mean(noise)), float(np.std(single))
 
 
 def main():
@@ -220,7 +227,7 @@ def main():
 
     # Compare the model over the same clocks
     np.savetxt(folder / "model_bits.txt", np.array(modelled).T, fmt="%d")
-    model_tone, model_sndr, model_spread = model_figures(modelled)
+    model_tone, model_share, model_sndr, model_spread = model_figures(modelled, arguments.level_dbfs)
     print(f"model over the same {RECORD} clocks, {MODEL_SEEDS} noise seeds: tone {model_tone:.3f} dBFS"
           + (f", SNDR {model_sndr:.2f} dB, {model_spread:.2f} dB sigma from seed to seed" if model_sndr else
              ", no SNDR"), flush=True)
@@ -228,6 +235,9 @@ def main():
 
     print(f"sndr_2mhz_db = {measured.sndr_db:.3f}")
     print(f"tone_dbfs = {tone.dbfs:.3f}")
+    print(f"tone_present = {int(abs(tone.dbfs - arguments.level_dbfs) <= TONE_WINDOW_DB)}")
+    print(f"model_tone_present_share = {model_share:.3f}")
+    print(f"tone_presence_delta = {int(abs(tone.dbfs - arguments.level_dbfs) <= TONE_WINDOW_DB) - int(model_share > 0.5)}")
     print(f"model_tone_dbfs = {model_tone:.3f}")
     print(f"tone_delta_db = {tone.dbfs - model_tone:.3f}")
     if model_sndr is not None:

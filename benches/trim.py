@@ -14,7 +14,10 @@ inverse_q = []
 for code in range(2**QTRIM_BITS):
     _, q = resonator.measure(result.ftrim, code, conditions.vdd)
     inverse_q.append(float("nan") if q is None else 1 / q)
-    print(f"q_at_qtrim_{code} = {q if q is not None else float('nan'):.4g}")
+    if q is None:
+        print(f"  no Q at QTRIM {code}", flush=True)
+    else:
+        print(f"q_at_qtrim_{code} = {q:.4g}")
 monotonic = all(later < earlier for earlier, later in zip(inverse_q, inverse_q[1:]))
 print(f"qtrim_monotonic = {int(monotonic)}")
 

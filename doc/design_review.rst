@@ -95,7 +95,8 @@ CI run, and its findings follow in a second table.
        1% low the model gives 44.5 dB.
      - The budget starts from Q = 120 and f0 0.85% off, with 200 uA cells and a trimmed Q
        target of 120 or more.
-     - row sndr on the model at ss; the model is not built yet and the row is pending
+     - model bench at every corner, with parameters from its own block runs at the trimmed
+       codes (row sndr, judged at ss)
    * - R11
      - medium
      - A latch-based clock gate toggles in power-down, and a reference dumped to VSS keeps
@@ -110,7 +111,10 @@ CI run, and its findings follow in a second table.
        the plan's event times were half a clock late.
      - The budget uses the synthesised cell mix. Clock n comes (n - 1/2) T after PD falls
        at a falling CLK edge.
-     - modulator bench (rows capacitor_release, valid_clock)
+     - modulator bench (rows capacitor_release, valid_clock); logic bench, whose testbench
+       checks SHORT and VALID against its own reference model after every release of PD, with
+       PD asserted again at counts 55, 56, 63 and 64 and in one-clock pulses, on the RTL and the
+       gate netlist (rows logic_bench, logic_reset; planted fault sequencer_short_late)
    * - S1
      - high
      - Trim codes are chosen at one supply, but the supply may then move from 1.71 to
@@ -188,9 +192,9 @@ Review of the first cut
    * - C7
      - medium
      - A model fault that halves one half-current source moves the loop by only 1 dB.
-     - The model fault is checked on the model before it is planted. The model is not built
-       yet.
-     - not covered yet; listed in signoff/pending
+     - The model fault exchanges DAC output A's steering gates. Trim does not see it, and on
+       the model at ss the bit stream loses its tone (SNDR at most -17.5 dB, against 55.6 dB).
+     - model bench at ss (planted fault dac_a_gates_exchanged, caught by row sndr)
    * - C8
      - medium
      - Interdigitated fingers could grow the resonator from 127 to about 415 devices and CI
@@ -220,15 +224,26 @@ Review of the first cut
    * - C11
      - low
      - The SNDR left the tone's bins out of the noise without counting the noise under them.
-     - Not mended yet; it comes with the model.
-     - not covered yet; listed in signoff/pending
+     - The noise under the tone's bins is counted at the mean of the other in-band bins, and
+       the tone's power less that noise is the signal.
+     - test_spectrum.py with a tone in white noise of known density, on 512 clocks in
+       +/-1 MHz and on 65,536 clocks in 200 kHz
    * - C12
      - high
      - model_agreement judges only the tone, so a model could miss why ss loses SNDR.
-     - Not built yet; it comes with the model.
-     - not covered yet; listed in signoff/pending
+     - The model carries the resonator's two nodes as fitted from ac runs at the trimmed codes,
+       Gm compression from the cell's dc sweep, the comparator's offset and hysteresis, each DAC
+       output's steady currents, switching delays and transition charge, and the clock taps'
+       skew, all from block runs at the bench's corner. The modulator bench prints the model's
+       SNDR over the same 512 clocks beside the transistors', taken over 16 noise seeds because
+       one 512-clock record moves by about 2 dB (doc/notes/model-sndr-record-spread.md).
+     - modulator bench at every corner (rows model_agreement and sndr_agreement)
    * - C13
      - medium
      - The ideal loop loses a tone below about -37 dBFS while the circuit keeps one.
-     - Not built yet; it comes with the model.
-     - not covered yet; listed in signoff/pending
+     - The circuit as built no longer keeps one: at -40 dBFS at tt its bit stream holds the
+       fs/2 pattern for all 512 clocks. The model at the same codes gives that pattern or a
+       run of one symbol for most seeds, so model and circuit agree, and the datasheet states
+       the level below which no tone comes out.
+     - make low-level (sweeps/sweeps.toml, row low_level_agreement); make level-sweep on the
+       model at ss
