@@ -3,6 +3,7 @@
 
 import argparse
 import dataclasses
+import math
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -10,6 +11,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from kaybandpass import model  # noqa: E402
+
+# One record's SNDR moves by a dB or two with the noise seed, so each figure is the mean power over seeds
+SEEDS = (1, 2, 3, 4)
 
 
 def scaled(output, factor):
@@ -24,9 +28,12 @@ def compare(path):
     weight_a, weight_b = model.delay_weights(excess, parameters.clock_hz)
     skewed = dataclasses.replace(parameters, dac_a=scaled(parameters.dac_a, weight_a),
                                  dac_b=scaled(parameters.dac_b, weight_b))
-    equal = model.sndr(parameters)[0].sndr_db
-    matched = model.sndr(skewed)[0].sndr_db
-    return path, excess * parameters.clock_hz, weight_a, weight_b, equal, matched
+    return path, excess * parameters.clock_hz, weight_a, weight_b, mean_sndr(parameters), mean_sndr(skewed)
+
+
+def mean_sndr(parameters):
+    found = [model.sndr(parameters, seed=seed)[0] for seed in SEEDS]
+    return 10 * math.log10(sum(f.signal_power for f in found) / sum(f.noise_power for f in found))
 
 
 def main():

@@ -23,10 +23,10 @@ def point(arguments):
     parameters, level = arguments
     try:
         found, run = model.sndr(parameters, level)
-        return level, found.sndr_db, found.tone_dbfs, max(run.node_a_peak_v, run.node_b_peak_v)
+        return level, found.sndr_db, found.tone_dbfs, max(run.node_a_peak_v, run.node_b_peak_v), found.upper_bound
     except (ValueError, FloatingPointError) as error:
         print(f"  {level:+.0f} dBFS: no figure ({error})", flush=True)
-        return level, float("nan"), float("nan"), float("nan")
+        return level, float("nan"), float("nan"), float("nan"), False
 
 
 def main():
@@ -46,11 +46,12 @@ def main():
 
     print("| Input (dBFS) | Tone (dBFS) | SNDR in 200 kHz (dB) | Node peak (V) |")
     print("|---|---|---|---|")
-    for level, sndr, tone, peak in rows:
-        print(f"| {level:+.0f} | {tone:.2f} | {sndr:.2f} | {peak:.3f} |")
+    for level, sndr, tone, peak, bound in rows:
+        shown = "no in-band noise" if not np.isfinite(sndr) else f"at most {sndr:.2f}" if bound else f"{sndr:.2f}"
+        print(f"| {level:+.0f} | {tone:.2f} | {shown} | {peak:.3f} |")
 
     # Report the peak, the overload and the lowest level that still gives its tone
-    finite = [row for row in rows if np.isfinite(row[1])]
+    finite = [row for row in rows if np.isfinite(row[1]) and not row[4]]
     if not finite:
         raise SystemExit("no level gave a figure")
     best = max(finite, key=lambda row: row[1])
@@ -65,8 +66,13 @@ def main():
         matplotlib.use("Agg")
         import matplotlib.pyplot as plt
         figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
-        levels = [row[0] for row in rows]
-        axis.plot(levels, [row[1] for row in rows], "o-", markersize=3)
+        measured = [row for row in rows if np.isfinite(row[1]) and not row[4]]
+        bounded = [row for row in rows if np.isfinite(row[1]) and row[4]]
+        axis.plot([row[0] for row in measured], [row[1] for row in measured], "o-", markersize=3, label="SNDR")
+        if bounded:
+            axis.plot([row[0] for row in bounded], [row[1] for row in bounded], "v", markersize=5, color="gray",
+                      label="upper bound, tone under the noise")
+        axis.legend(fontsize=8, loc="lower right")
         axis.axhline(45, color="gray", linestyle="--", linewidth=1)
         axis.set_xlabel("Input level (dBFS, read at the bit stream)")
         axis.set_ylabel("SNDR in 200 kHz (dB)")

@@ -21,15 +21,20 @@ the radio duty-cycle its IF path.
 
 ## Results
 
-Every figure below comes from ngspice. The resonator core is simulated from its extracted layout
-(capacitance only) in every bench, and the other blocks from the SPICE netlists in `cells/`, with
-junction areas and estimated wire loads. The bench that made each figure is named beside it, and
-the corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, resistors and capacitors high) and ff
-(1.89 V, 85 C, resistors and capacitors low).
+Every figure below comes from ngspice or from the loop model. The resonator core is simulated from
+its extracted layout (capacitance only) in every bench, and the other blocks from the SPICE
+netlists in `cells/`, with junction areas and estimated wire loads. The bench of
+`signoff/kaybandpass.toml` that made each figure is named beside it, and the corners are tt (1.8 V,
+27 C), ss (1.71 V, -40 C, resistors and capacitors high) and ff (1.89 V, 85 C, resistors and
+capacitors low). [The datasheet](doc/datasheet.md) gives the same figures as minimum, typical and
+maximum, with the pins, the trim procedure and the curves.
 
 | Figure | Result | Limit | Bench |
 |---|---|---|---|
-| SNDR in 10.7 MHz +/- 1 MHz, -3 dBFS tone, whole circuit | 29.4 dB at tt, 31.0 dB at ss, 32.6 dB at ff | at least 18 dB | modulator |
+| SNDR in 200 kHz at -3 dBFS, loop model, 65,536 clocks | 55.6 dB at ss (55.1 at tt, 57.0 at ff) | at least 45 dB at ss (stretch 48) | model |
+| Model tone less the transistors', same 512 clocks | +0.02 dB at tt, +0.06 at ss, +0.05 at ff | within 0.5 dB | modulator |
+| Transistors' SNDR less the model's, same 512 clocks in +/-1 MHz | -1.25 dB at tt, +0.40 at ss, +2.56 at ff (not met at ff) | within 2 dB | modulator |
+| SNDR in 10.7 MHz +/- 1 MHz, -3 dBFS tone, whole circuit, 512 clocks | 27.3 dB at tt, 28.8 dB at ss, 30.4 dB at ff | at least 18 dB | modulator |
 | Bit-stream tone for a -3 dBFS input | -2.97 dBFS at tt (-3.35 at ss, -2.27 at ff, where full scale follows the resistor corner) | -3 +/- 0.2 dBFS at tt | modulator |
 | Capacitor release and VALID, whole circuit | clock 56 and clock 64 at every corner | 56 and 64 | modulator |
 | Active supply current, whole circuit | 0.869 mA at tt | at most 2 mA | modulator |
@@ -47,22 +52,27 @@ the corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, resistors and capacitors hi
 | Current pushed between node A's two loops | 5.9%, 3 sigma of 30 samples | at most 10% | cm_offset |
 | Single DAC symbol at node B, clocks n+2 and n+4 | +0.38 V and a third-sample ratio of 0.92 at tt | sign and shape | symbol |
 | Comparator offset sigma (stretch) | 3.3 mV, 30 samples | at most 5 mV | comparator |
+| Sequencer against its reference model, and its reset test | 0 failures, 0 unknown outputs (RTL and gate netlist) | 0 | logic |
+| Sequencer through the stock OpenROAD flow | 0 violations, slack 0.83 ns (slow) and 0.27 ns (fast) | 0, at least 0 | flow |
 | Drawn resonator alone: DRC, LVS, trimmed f0 | clean, matched, -0.77% to +0.46% | +/- 1% | resonator.toml |
 
-The figures come from one `make check` run on a clean clone with an empty HOME, as CI runs it. It
-took 31 minutes on 8 cores and ended `SIGNOFF OPEN` for `signoff/kaybandpass.toml` (every failing
-row is on the pending list) and `SIGNOFF PASS` for `signoff/resonator.toml`. Each whole-circuit transient of 64 + 512 clocks took 16 to 17
-minutes of one core on the extracted resonator (transient_s in the modulator bench). The spectrum in
-`doc/spectrum_tt.png` was plotted by `scripts/plot_spectrum.py` from the bit stream of that run's
-modulator bench at tt. The crossings of the supply, temperature and passive ranges are in
+The model, logic, flow and modulator figures come from `signoff sim signoff/kaybandpass.toml BENCH
+--corner C` runs of the committed design, and the others from the last `make check` run on a clean
+clone (the circuits have not changed since). The model takes every parameter from block runs that
+its own bench makes at the corner, at the codes of its own trim search: the resonator's two nodes
+fitted to ac runs, the Gm cell's compression from a dc sweep, the comparator's offset and
+hysteresis, each DAC output's currents, switching delays and transition charge, the clock taps'
+skew, and an input noise density from .noise, which is an estimate. Each whole-circuit transient of
+64 + 512 clocks took 22 to 23 minutes of one core on the extracted resonator (transient_s). The
+spectrum in `doc/spectrum_tt.png` was plotted by `scripts/plot_spectrum.py` from the bit stream of
+the modulator bench at tt. The crossings of the supply, temperature and passive ranges are in
 `doc/crossings.md`.
 
 ![Bit-stream spectrum at tt](doc/spectrum_tt.png)
 
-The comparator offset is a stretch row and gates nothing. The rows that are not met yet, and
-the parts of the design that are not built yet (the model and the logic bench), are
-listed in `signoff/pending`, which CI prints. The notes in `doc/notes/` give the cause of each
-design failure met on the way, and `doc/design_review.rst` lists the review findings with the
+The comparator offset and sndr_stretch are stretch rows and gate nothing. The rows that are not
+met are listed in `signoff/pending`, which CI prints. The notes in `doc/notes/` give the cause of
+each design failure met on the way, and `doc/design_review.rst` lists the review findings with the
 bench that covers each.
 
 ## Using it
@@ -90,40 +100,21 @@ make check
 Both commands install what they need first (`scripts/setup.sh`: system packages that are
 missing, and this package with pytest and matplotlib; the layout's own environment with
 gdsfactory 8.32.2 in `build/venv`). `.ci/run` calls `make check` and prints its own run time.
-`make crossings` runs the blocks' short benches at the two crossings of the supply, temperature
-and passive ranges (results in `doc/crossings.md`).
+Longer runs are make targets outside CI, and their results are recorded in `doc/`:
 
-## Pins
-
-| Pin | Direction | Function |
+| Target | What it runs | Results |
 |---|---|---|
-| VDDA | supply | Analog supply, 1.71 to 1.89 V |
-| VDDD | supply | Digital supply, same range |
-| VSS | ground | Ground and substrate |
-| VINP, VINN | input | IF input, DC coupled, common mode 1.0 V, full scale 127 mV peak differential |
-| IBIAS | input | 10 uA reference current sunk by the macro, opened in power-down |
-| CLK | input | 42.8 MHz clock, may run in power-down |
-| PD | input | Power-down, active high, asynchronous |
-| FTRIM0 to FTRIM5 | input | Static f0 trim code |
-| QTRIM0 to QTRIM3 | input | Static Q trim code |
-| DOUT | output | Bit stream, 1 when V(BP) > V(BN), low in power-down |
-| VALID | output | High from the 64th rising CLK edge after PD falls |
+| `make crossings` | each block's short bench at the two crossings of the supply, temperature and passive ranges | `doc/crossings.md` |
+| `make curves` | f0 against FTRIM, Q against QTRIM and the bias settling after power-down | `doc/curves.md` |
+| `make level-sweep` | SNDR against input level on the model at ss | `doc/sndr_level_ss.png`, the datasheet |
+| `make low-level` | whole circuit and model at -40 dBFS at tt | the datasheet |
+| `make excess-delay` | what equal DAC weights cost under the loop's excess delay, on the model | `doc/notes/dac-weights-excess-delay.md` |
+| `make flow` | the sequencer through the stock OpenROAD flow | `build/flow` |
 
-A full-scale tone (0 dBFS) is a bit-stream sine of amplitude 1, and every dBFS figure is read at
-the bit stream. After PD falls the resonator capacitors stay shorted until clock 56, and VALID
-rises on clock 64, where clock n is the n-th rising CLK edge after PD falls.
+## Pins and trimming
 
-## Trimming
-
-FTRIM switches binary-weighted MIM units onto both resonator nodes, and f0 falls as the code
-rises. QTRIM steers 0 to 15 fifteenths of the Q cell's negative conductance onto node B, and
-1/Q falls by about Gm/210 at each step. You choose both codes at each corner and temperature.
-`benches/trim.py` shows the search. It finds the FTRIM closest to 10.7 MHz at the supply you run
-at, and the QTRIM whose least 1/Q over 1.71 V and 1.89 V is closest to 1/170 while its greatest
-stays under 1/60, and repeats both until neither changes. It then keeps whichever of that FTRIM and
-its two neighbours has the least worst f0 error over 1.71 V, your supply and 1.89 V. With the
-codes held, f0 still moves by up to 3%/V of supply (the bench prints f0_drift_pct_per_v), so you
-should trim over the supply range as the bench does rather than at one supply.
+The pins, operating conditions, trim procedure and wake-up timing are in
+[the datasheet](doc/datasheet.md).
 
 ## Layout
 
@@ -155,6 +146,18 @@ ff at -40 C and 1.95 V (fast). `make flow` runs it in `build/flow`, and the `flo
 PD is asynchronous to CLK, so its release is only bounded to half a clock period, and that bound
 sets the setup slack (11.0 ns at the slow corner).
 
+## Planted faults
+
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and
+the row named must then fail.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| dac_b_gates_exchanged | DAC output B's steering gates crossed, so a symbol first moves node B the wrong way | symbol_first (symbol bench) |
+| dac_a_gates_exchanged | DAC output A's steering gates crossed, which trim does not see | sndr (model bench at ss) |
+| bank_switch_via | a missing via on a capacitor bank switch in the drawn resonator | LVS (resonator.toml) |
+| sequencer_short_late | SHORT released on clock 57 instead of 56 | logic_bench (logic bench) |
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -162,11 +165,13 @@ sets the setup slack (11.0 ns at the slow corner).
 | cells/ | One SPICE subcircuit a block, and the top level kaybandpass.spice |
 | rtl/ | The wake-up sequencer |
 | scripts/ | Sequencer synthesis and its SPICE netlist writer, set-up, plots |
-| benches/ | ngspice decks and the trim and modulator scripts |
-| kaybandpass/ | Measurement code: raw reader, SNDR, tone fit, resonance fit, DAC pulse area, trim search |
+| benches/ | ngspice decks, the trim, model, modulator and logic benches and the model's block runs |
+| kaybandpass/ | Measurement code (raw reader, SNDR, tone fit, resonance fit, DAC pulse area, trim search), parameter fits and the loop model |
 | layout/ | The resonator layout script and its plot |
 | flow/ | The sequencer's OpenROAD flow configuration, constraints and run script |
 | crossings/ | The configuration of the crossings, run by `make crossings` outside CI |
+| curves/ | The configuration of the trim and wake-up curves, run by `make curves` outside CI |
+| sweeps/ | The configuration of the low-level check, run by `make low-level` outside CI |
 | signoff/ | The locked limits copies, the configurations and the pending list |
-| tests/ | pytest tests of the measurement code, and the planted faults |
+| tests/ | pytest tests of the measurement code and the model, and the planted faults |
 | doc/ | Design review, design notes and plots |

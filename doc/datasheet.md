@@ -1,0 +1,174 @@
+# kaybandpass datasheet
+
+kaybandpass is a hard macro on SKY130 that digitizes a 10.7 MHz IF to a one-bit stream at
+42.8 MHz. It is a second-order continuous-time band-pass sigma-delta modulator: a Gm-C gyrator
+resonator tuned to fs/4, a latched comparator, a TSPC flip-flop that gives the loop its clock of
+delay, and a two-output NRZ current DAC that feeds both resonator nodes. The loop filter is the
+impulse-invariant image of the discrete-time resonator z^-2 / (1 + z^-2), so the noise transfer
+function 1 + z^-2 puts its notch at 10.7 MHz. The macro has a static f0 trim (FTRIM, 6 bits) and a
+static Q trim (QTRIM, 4 bits), a power-down pin and a fixed wake-up: after PD falls the resonator
+capacitors stay shorted until clock 56, and VALID rises on clock 64.
+
+```
+ VINP/VINN --> Gm_in --> node A --> Gm_AB --> node B --> comparator --> TSPC DFF --+--> DOUT
+                          ^  <-- Gm_BA (-) <--'  ^  Q cell    (SR latch)           |
+                          |                      |                                 |
+                          '---- DAC out A <------+---- DAC out B <-----------------'
+```
+
+Every dBFS figure is read at the bit stream: a full-scale tone (0 dBFS) is a bit-stream sine of
+amplitude 1.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDDA | supply | Analog supply |
+| VDDD | supply | Digital supply (clock path, comparator, flip-flop, sequencer, DAC drivers) |
+| VSS | ground | Ground and substrate |
+| VINP, VINN | input | IF input, DC coupled, common mode 1.0 V |
+| IBIAS | input | 10 uA reference current into the macro, opened in power-down |
+| CLK | input | 42.8 MHz clock, may keep running in power-down |
+| PD | input | Power-down, active high, asynchronous |
+| FTRIM0 to FTRIM5 | input | Static f0 trim code, FTRIM0 is the least significant bit |
+| QTRIM0 to QTRIM3 | input | Static Q trim code, QTRIM0 is the least significant bit |
+| DOUT | output | Bit stream, 1 when node B is positive, low in power-down |
+| VALID | output | High from the 64th rising CLK edge after PD falls |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDA, VDDD | 1.71 | 1.80 | 1.89 | V |
+| Temperature | -40 | 27 | 85 | C |
+| CLK frequency | | 42.8 | | MHz |
+| CLK edges (10% to 90%) | | 0.2 | | ns |
+| IBIAS | | 10 | | uA |
+| Input common mode | | 1.0 | | V |
+| Input source resistance, each side | | 200 | | ohm |
+| DOUT load | | 50 fF and one sky130_fd_sc_hd__dfxtp_1 | | |
+
+## Electrical characteristics
+
+The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, resistors and capacitors high) and ff (1.89 V,
+85 C, resistors and capacitors low). Each figure names the bench of `signoff/kaybandpass.toml` (or
+`signoff/resonator.toml`) that made it, and the Source column says whether it comes from the loop
+model, from the circuit with the resonator simulated from its extracted layout (extracted), or from
+SPICE netlists alone (schematic). The min and max columns are the least and greatest over the three
+corners unless the row says otherwise.
+
+| Parameter | Min | Typ (tt) | Max | Unit | Source | Bench |
+|---|---|---|---|---|---|---|
+| SNDR in 200 kHz at -3 dBFS, 65,536 clocks | 55.1 (tt) | 55.1 | 57.0 (ff) | dB | model | model |
+| SNDR in 10.7 MHz +/- 1 MHz at -3 dBFS, 512 clocks | 27.3 (tt) | 27.3 | 30.4 (ff) | dB | extracted | modulator |
+| Bit-stream tone for a 90 mV peak differential input | -3.35 (ss) | -2.97 | -2.27 (ff) | dBFS | extracted | modulator |
+| Circuit's tone less the model's, same 512 clocks | +0.02 (tt) | +0.02 | +0.06 (ss) | dB | extracted and model | modulator |
+| Full scale (peak differential input for 0 dBFS) | 114.1 (ff) | 122.7 | 128.3 (ss) | mV | model | model |
+| Active supply current, VDDA + VDDD | 0.860 (ff) | 0.869 | 0.886 (ss) | mA | extracted | modulator |
+| Power-down supply current, clock running | | | 0.23 (ff) | uA | extracted | pd |
+| f0 after trim, error over 1.71 V to 1.89 V | -0.77 | | +0.46 | % | extracted | trim |
+| Q after trim (ac) | 97.4 | | | | extracted | trim |
+| f0 spread before trim, sigma over mean | | 0.30 | | % | schematic, 30 samples | resonator |
+| Bias settling to 2% after PD falls | | | 0.64 (ss) | us | extracted | wakeup |
+| Capacitor release, clock after PD falls | 56 | 56 | 56 | | extracted | modulator |
+| VALID, clock after PD falls | 64 | 64 | 64 | | extracted | modulator |
+| Comparator offset, sigma | | 3.3 | | mV | schematic, 30 samples | comparator |
+| Input-referred noise density at f0 | 107 (ff) | 113 | 115 (ss) | nV/sqrt(Hz) | extracted, estimate from .noise | model |
+| Loop delay past one clock, comparator edge to DAC switching | 0.48 (ff) | 0.61 | 0.88 (ss) | ns | schematic | model |
+
+The noise density is an estimate. ngspice has no periodic noise analysis and its devices are
+silent in a transient, so the figure comes from a .noise run of the loaded resonator with the
+clock stopped and the DAC holding one symbol, referred to the input through the resonator's own
+gain. The model adds it to the input as seeded white noise.
+
+## Full scale
+
+Full scale is (4/pi) I_DAC,A / Gm_in. Gm_in follows the poly resistor corner and I_DAC follows the
+reference current, so full scale moves with the process corner. The bit stream's tone for the same
+90 mV input moves with it.
+
+| Corner | Full scale (mV peak differential) | Tone for 90 mV (dBFS) |
+|---|---|---|
+| tt | 122.7 | -2.97 |
+| ss | 128.3 | -3.35 |
+| ff | 114.1 | -2.27 |
+
+## Low input levels
+
+Below about -36 dBFS at tt and -39 dBFS at ss (the model over 65,536 clocks) the bit stream
+carries no tone. The loop locks into an idle pattern, either
+the DAC's +1, -1 pattern at fs/2 or a run of one symbol, and a weak input cannot break it, because
+the resonator's finite Q gives the loop a finite gain at the pattern's frequencies. The whole
+circuit at tt with a -40 dBFS input gave the fs/2 pattern over all 512 clocks, and the model at the
+same codes gave the same pattern or a run of +1 for most of its noise seeds (`make low-level`). The
+SNDR against level below shows where the tone returns on the model at ss.
+
+## Trim procedure
+
+FTRIM switches binary-weighted MIM units onto both resonator nodes, so f0 falls as the code rises.
+QTRIM steers 0 to 15 fifteenths of the Q cell's negative conductance onto node B, and 1/Q falls by
+about Gm/210 at each step. You choose both codes at each corner and temperature from ac
+measurements of node B, as `benches/trim.py` does:
+
+1. Find the FTRIM closest to 10.7 MHz at the supply you run at.
+2. Find the QTRIM whose least 1/Q over 1.71 V and 1.89 V is closest to 1/170 while its greatest
+   stays under 1/60.
+3. Repeat both until neither changes.
+4. Keep whichever of that FTRIM and its two neighbours has the least worst f0 error over 1.71 V,
+   your supply and 1.89 V.
+
+With the codes held, f0 still moves by up to 2.8%/V of supply (the trim bench prints
+f0_drift_pct_per_v), so trim over the supply range as the search does, not at one supply.
+
+## Power-down and wake-up
+
+PD high blocks CLK ahead of every clock node, turns off the bias tree, the Gm cells and the DAC,
+opens IBIAS, resets the comparator's latch and the sequencer, and holds DOUT low. Clock n is the
+n-th rising CLK edge after PD falls. If you release PD at a falling CLK edge, clock n comes
+(n - 1/2) clocks later.
+
+| Event | Clock | Time after PD falls |
+|---|---|---|
+| Gm bias within 2% of final | | 0.64 us at ss (limit 1.2 us) |
+| SHORT falls, resonator released | 56 | 1.30 us |
+| VALID rises | 64 | 1.48 us |
+
+VALID leaves 8 clocks for the loop to settle from its zero state. Discard DOUT while VALID is low.
+
+## Curves
+
+The bit stream of the whole circuit at tt, 512 clocks after VALID with a -3 dBFS input, from the
+modulator bench (`scripts/plot_spectrum.py`, `make typical`):
+
+![Bit-stream spectrum at tt](spectrum_tt.png)
+
+SNDR in 200 kHz against input level on the model with the slow corner's parameters (`make
+level-sweep`). The SNDR peaks at 55.6 dB at -3 dBFS and the loop overloads above 0 dBFS. Between
+-15 and -9 dBFS the figure dips by about 2 dB, and it stays at 45 dB or more from -15 to 0 dBFS.
+Grey triangles mark levels whose tone lies under the noise, where the figure is only an
+upper bound.
+
+![SNDR against level at ss](sndr_level_ss.png)
+
+f0 against FTRIM and Q against QTRIM at tt, from ac runs of the extracted resonator with its loads
+(`make curves`, details in [the curves page](curves.md)):
+
+![f0 against FTRIM](f0_ftrim.png)
+
+![Q against QTRIM](q_qtrim.png)
+
+The resonator's supply current and the Gm tail gate line after PD falls at ss and tt (`make curves`):
+
+![Bias settling after power-down](wakeup.png)
+
+The drawn resonator core (`make layout-plot`):
+
+![Resonator layout](resonator_layout.png)
+
+## Open items
+
+The rows that are not met stand in `signoff/pending`, which CI prints. For a user of the macro the
+ones that matter are these: the two DAC symbols differ by up to 0.48% of a symbol in a 30-sample
+mismatch run (limit 0.1%), f0 drifts with the supply with the codes held, and at the crossing of
+the fast corner, 85 C and 1.71 V with resistors and capacitors high the DAC's PMOS cascodes lose
+21 mV of headroom at the node peak.
