@@ -55,14 +55,16 @@ signoff: build
 	signoff run $(CONFIG)
 
 # everything that CI runs
-# The configurations run side by side, because each one's time is set by its longest bench, and each
-# log is printed whole when both have ended.
+# The configurations run side by side, because the whole circuit's long runs leave cores idle. The
+# smaller configurations get two cores each, so that they do not slow those runs, and each log is
+# printed whole when all have ended.
 check: setup build test
 	@mkdir -p build/check; status=0; pids=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config > build/check/$$name.log 2>&1 & pids="$$pids $$!:$$config:$$name"; \
+	  cores=""; [ $$name = kaybandpass ] || cores="-j 2"; \
+	  signoff run $$cores $$config > build/check/$$name.log 2>&1 & pids="$$pids $$!:$$config:$$name"; \
 	done; \
 	for entry in $$pids; do \
 	  pid=$${entry%%:*}; rest=$${entry#*:}; config=$${rest%%:*}; name=$${rest#*:}; \

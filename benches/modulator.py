@@ -217,7 +217,13 @@ def main():
     stream = np.where(dout > half, 1.0, -1.0)
     np.savetxt(folder / "bits.txt", stream, fmt="%d")
 
-    measured = spectrum.sndr(stream, FS_HZ, F_TONE_HZ, F0_HZ, BAND_HZ)
+    # A stream locked in an idle pattern has nothing in the band, so its SNDR is left unprinted and a row on it
+    # fails as not measured
+    try:
+        measured = spectrum.sndr(stream, FS_HZ, F_TONE_HZ, F0_HZ, BAND_HZ).sndr_db
+    except ValueError as error:
+        print(f"whole-circuit SNDR not measured: {error}", flush=True)
+        measured = None
     tone = spectrum.fit_tone(stream, FS_HZ, F_TONE_HZ)
 
     # Average supply current over the record
@@ -233,7 +239,8 @@ def main():
              ", no SNDR"), flush=True)
     blocks.print_parameters(parameters)
 
-    print(f"sndr_2mhz_db = {measured.sndr_db:.3f}")
+    if measured is not None:
+        print(f"sndr_2mhz_db = {measured:.3f}")
     print(f"tone_dbfs = {tone.dbfs:.3f}")
     print(f"tone_present = {int(abs(tone.dbfs - arguments.level_dbfs) <= TONE_WINDOW_DB)}")
     print(f"model_tone_present_share = {model_share:.3f}")
@@ -243,7 +250,8 @@ def main():
     if model_sndr is not None:
         print(f"model_sndr_2mhz_db = {model_sndr:.3f}")
         print(f"model_sndr_sigma_db = {model_spread:.3f}")
-        print(f"sndr_delta_db = {measured.sndr_db - model_sndr:.3f}")
+    if measured is not None and model_sndr is not None:
+        print(f"sndr_delta_db = {measured - model_sndr:.3f}")
     print(f"release_clock = {release_clock}")
     print(f"valid_clock = {valid_clock}")
     print(f"idd_ma = {abs(average_a) * 1e3:.4f}")

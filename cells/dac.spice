@@ -4,7 +4,7 @@
 * balance the flip-flop's outputs
 * Q drives the flip-flop's own QB and DOUT inverters, so QB is loaded up to match. With equal
 * loads the two QB edges arrive within a few picoseconds of each other at every corner.
-XC1 QB VSS sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58 m=1 $ evens the loads on Q and QB
+XC1 QB VSS sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=1 $ evens the loads on Q and QB
 
 * order the driver edges
 * The NAND pair lets u rise before d falls and d rise before u falls, so the gate drivers below
@@ -12,8 +12,8 @@ XC1 QB VSS sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58 m=1 $ evens the loads on Q a
 * and the slow stack in the u pull-down makes up for it.
 XU1 u QB VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ sets the rise path, balanced against XU3
 XU2 u d VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch feedback
-XU3 u QB xu VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ slow stack, delays the fall path
-XU4 xu d VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ as XU3
+XU3 u QB xu VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow stack, delays the fall path
+XU4 xu d VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XU3
 XD1 d Q VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Q leads QB, so its speed does not matter
 XD2 d u VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch feedback
 XD3 d Q xd VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast stack, d falls soon after u rises

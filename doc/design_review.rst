@@ -193,7 +193,7 @@ Review of the first cut
      - medium
      - A model fault that halves one half-current source moves the loop by only 1 dB.
      - The model fault exchanges DAC output A's steering gates. Trim does not see it, and on
-       the model at ss the bit stream loses its tone (SNDR at most -17.5 dB, against 55.6 dB).
+       the model at ss the bit stream loses its tone (SNDR at most -22.6 dB, against 55.3 dB).
      - model bench at ss (planted fault dac_a_gates_exchanged, caught by row sndr)
    * - C8
      - medium
@@ -217,8 +217,9 @@ Review of the first cut
      - The DAC's tail node dipped at every transition, so the two symbols carried different
        charge.
      - Low-swing switch gates from VDDD to a level near the tail node, driven in an order
-       that keeps one switch on. The corners read 0.009% to 0.035% of a symbol. Mismatch
-       still reads 0.22% sigma, from the flip-flop's minimum output inverters.
+       that keeps one switch on. The flip-flop's Q and QB inverters were widened, and the
+       corners read 0.024% to 0.043% of a symbol. Mismatch still reads 0.133% at worst in 30
+       samples, from the switch pairs' Vt mismatch and the shared edge path.
      - dac bench (rows dac_symbol_asymmetry, dac_symbol_asymmetry_mismatch, the second
        listed in signoff/pending); doc/notes/dac-equal-charge.md
    * - C11

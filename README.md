@@ -31,11 +31,11 @@ maximum, with the pins, the trim procedure and the curves.
 
 | Figure | Result | Limit | Bench |
 |---|---|---|---|
-| SNDR in 200 kHz at -3 dBFS, loop model, 65,536 clocks | 55.6 dB at ss (55.1 at tt, 57.0 at ff) | at least 45 dB at ss (stretch 48) | model |
-| Model tone less the transistors', same 512 clocks | +0.02 dB at tt, +0.06 at ss, +0.05 at ff | within 0.5 dB | modulator |
-| Transistors' SNDR less the model's, same 512 clocks in +/-1 MHz | -1.25 dB at tt, +0.40 at ss, +2.56 at ff (not met at ff) | within 2 dB | modulator |
-| SNDR in 10.7 MHz +/- 1 MHz, -3 dBFS tone, whole circuit, 512 clocks | 27.3 dB at tt, 28.8 dB at ss, 30.4 dB at ff | at least 18 dB | modulator |
-| Bit-stream tone for a -3 dBFS input | -2.97 dBFS at tt (-3.35 at ss, -2.27 at ff, where full scale follows the resistor corner) | -3 +/- 0.2 dBFS at tt | modulator |
+| SNDR in 200 kHz at -3 dBFS, loop model, 65,536 clocks | 55.3 dB at ss (54.4 at tt, 56.8 at ff) | at least 45 dB at ss (stretch 48) | model |
+| Transistors' tone less the model's, same 512 clocks | +0.07 dB at tt, +0.07 at ss, +0.01 at ff | within 0.5 dB | modulator |
+| Transistors' SNDR less the model's, same 512 clocks in +/-1 MHz | +2.80 dB at tt, +2.12 at ss, -1.69 at ff (not met at tt and ss) | within 2 dB | modulator |
+| SNDR in 10.7 MHz +/- 1 MHz, -3 dBFS tone, whole circuit, 512 clocks | 29.8 dB at tt, 28.0 dB at ss, 30.0 dB at ff | at least 18 dB | modulator |
+| Bit-stream tone for a -3 dBFS input | -2.95 dBFS at tt (-3.36 at ss, -2.32 at ff, where full scale follows the resistor corner) | -3 +/- 0.2 dBFS at tt | modulator |
 | Capacitor release and VALID, whole circuit | clock 56 and clock 64 at every corner | 56 and 64 | modulator |
 | Active supply current, whole circuit | 0.869 mA at tt | at most 2 mA | modulator |
 | f0 error after trim, worst of 1.71 V, the corner's supply and 1.89 V | -0.77% to +0.46% | +/- 1% | trim, 3 corners at -40, 27 and 85 C |
@@ -44,10 +44,10 @@ maximum, with the pins, the trim procedure and the curves.
 | Native Q (QTRIM = 0) | 19.8 to 51.5 | 16 to 60 | resonator |
 | Common-mode loop phase margin | 61.9 degrees at ff, 66.8 at tt, 73.2 at ss | at least 45 degrees | loops |
 | Bias settling after power-down | 0.64 us at ss | at most 1.2 us | wakeup |
-| Power-down current, clock running | 0.23 uA at ff | at most 2 uA | pd |
+| Power-down current, clock running | 0.34 uA at ff | at most 2 uA | pd |
 | DAC unit current | 9.97 to 10.00 uA at tt | 10 uA within 1% | headroom |
 | Least VDS - VDSAT over the node swing | 36 mV at ss, 41 mV at ff | at least 0 | headroom |
-| DAC symbol charge difference | 0.009% to 0.035% of a symbol; 0.48% at worst in 30 mismatch samples (not met) | at most 0.1% | dac |
+| DAC symbol charge difference | 0.024% to 0.043% of a symbol; 0.133% at worst in 30 mismatch samples (not met) | at most 0.1% | dac |
 | Chord Gm at the node peak | 0.9905 of small-signal at ff | at least 0.99 | gm_sweep |
 | Current pushed between node A's two loops | 5.9%, 3 sigma of 30 samples | at most 10% | cm_offset |
 | Single DAC symbol at node B, clocks n+2 and n+4 | +0.38 V and a third-sample ratio of 0.92 at tt | sign and shape | symbol |
@@ -56,14 +56,16 @@ maximum, with the pins, the trim procedure and the curves.
 | Sequencer through the stock OpenROAD flow | 0 violations, slack 0.83 ns (slow) and 0.27 ns (fast) | 0, at least 0 | flow |
 | Drawn resonator alone: DRC, LVS, trimmed f0 | clean, matched, -0.77% to +0.46% | +/- 1% | resonator.toml |
 
-The model, logic, flow and modulator figures come from `signoff sim signoff/kaybandpass.toml BENCH
---corner C` runs of the committed design, and the others from the last `make check` run on a clean
-clone (the circuits have not changed since). The model takes every parameter from block runs that
+The model, modulator, dac, pd, symbol, comparator, headroom, logic and flow figures come from
+`signoff sim signoff/kaybandpass.toml BENCH --corner C` runs of the committed design. The others
+come from the clean-clone `make check` run before the flip-flop's output inverters were widened,
+which those benches do not see through more than the DAC's static load. The model takes every parameter from block runs that
 its own bench makes at the corner, at the codes of its own trim search: the resonator's two nodes
 fitted to ac runs, the Gm cell's compression from a dc sweep, the comparator's offset and
 hysteresis, each DAC output's currents, switching delays and transition charge, the clock taps'
 skew, and an input noise density from .noise, which is an estimate. Each whole-circuit transient of
-64 + 512 clocks took 22 to 23 minutes of one core on the extracted resonator (transient_s). The
+64 + 512 clocks took 23 to 24 minutes of one core on the extracted resonator (transient_s), with the
+machine loaded. The
 spectrum in `doc/spectrum_tt.png` was plotted by `scripts/plot_spectrum.py` from the bit stream of
 the modulator bench at tt. The crossings of the supply, temperature and passive ranges are in
 `doc/crossings.md`.

@@ -59,13 +59,13 @@ corners unless the row says otherwise.
 
 | Parameter | Min | Typ (tt) | Max | Unit | Source | Bench |
 |---|---|---|---|---|---|---|
-| SNDR in 200 kHz at -3 dBFS, 65,536 clocks | 55.1 (tt) | 55.1 | 57.0 (ff) | dB | model | model |
-| SNDR in 10.7 MHz +/- 1 MHz at -3 dBFS, 512 clocks | 27.3 (tt) | 27.3 | 30.4 (ff) | dB | extracted | modulator |
-| Bit-stream tone for a 90 mV peak differential input | -3.35 (ss) | -2.97 | -2.27 (ff) | dBFS | extracted | modulator |
-| Circuit's tone less the model's, same 512 clocks | +0.02 (tt) | +0.02 | +0.06 (ss) | dB | extracted and model | modulator |
+| SNDR in 200 kHz at -3 dBFS, 65,536 clocks | 54.4 (tt) | 54.4 | 56.8 (ff) | dB | model | model |
+| SNDR in 10.7 MHz +/- 1 MHz at -3 dBFS, 512 clocks | 28.0 (ss) | 29.8 | 30.0 (ff) | dB | extracted | modulator |
+| Bit-stream tone for a 90 mV peak differential input | -3.36 (ss) | -2.95 | -2.32 (ff) | dBFS | extracted | modulator |
+| Circuit's tone less the model's, same 512 clocks | +0.01 (ff) | +0.07 | +0.07 (ss) | dB | extracted and model | modulator |
 | Full scale (peak differential input for 0 dBFS) | 114.1 (ff) | 122.7 | 128.3 (ss) | mV | model | model |
-| Active supply current, VDDA + VDDD | 0.860 (ff) | 0.869 | 0.886 (ss) | mA | extracted | modulator |
-| Power-down supply current, clock running | | | 0.23 (ff) | uA | extracted | pd |
+| Active supply current, VDDA + VDDD | 0.860 (ff) | 0.869 | 0.887 (ss) | mA | extracted | modulator |
+| Power-down supply current, clock running | | | 0.34 (ff) | uA | extracted | pd |
 | f0 after trim, error over 1.71 V to 1.89 V | -0.77 | | +0.46 | % | extracted | trim |
 | Q after trim (ac) | 97.4 | | | | extracted | trim |
 | f0 spread before trim, sigma over mean | | 0.30 | | % | schematic, 30 samples | resonator |
@@ -74,7 +74,7 @@ corners unless the row says otherwise.
 | VALID, clock after PD falls | 64 | 64 | 64 | | extracted | modulator |
 | Comparator offset, sigma | | 3.3 | | mV | schematic, 30 samples | comparator |
 | Input-referred noise density at f0 | 107 (ff) | 113 | 115 (ss) | nV/sqrt(Hz) | extracted, estimate from .noise | model |
-| Loop delay past one clock, comparator edge to DAC switching | 0.48 (ff) | 0.61 | 0.88 (ss) | ns | schematic | model |
+| Loop delay past one clock, comparator edge to DAC switching | 0.25 (ff) | 0.30 | 0.40 (ss) | ns | schematic | model |
 
 The noise density is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in a transient, so the figure comes from a .noise run of the loaded resonator with the
@@ -89,9 +89,9 @@ reference current, so full scale moves with the process corner. The bit stream's
 
 | Corner | Full scale (mV peak differential) | Tone for 90 mV (dBFS) |
 |---|---|---|
-| tt | 122.7 | -2.97 |
-| ss | 128.3 | -3.35 |
-| ff | 114.1 | -2.27 |
+| tt | 122.7 | -2.95 |
+| ss | 128.3 | -3.36 |
+| ff | 114.1 | -2.32 |
 
 ## Low input levels
 
@@ -100,7 +100,8 @@ carries no tone. The loop locks into an idle pattern, either
 the DAC's +1, -1 pattern at fs/2 or a run of one symbol, and a weak input cannot break it, because
 the resonator's finite Q gives the loop a finite gain at the pattern's frequencies. The whole
 circuit at tt with a -40 dBFS input gave the fs/2 pattern over all 512 clocks, and the model at the
-same codes gave the same pattern or a run of +1 for most of its noise seeds (`make low-level`). The
+same codes carried no tone in any of its 16 noise seeds, with the same pattern or a run of +1
+(`make low-level`). The
 SNDR against level below shows where the tone returns on the model at ss.
 
 ## Trim procedure
@@ -143,10 +144,10 @@ modulator bench (`scripts/plot_spectrum.py`, `make typical`):
 ![Bit-stream spectrum at tt](spectrum_tt.png)
 
 SNDR in 200 kHz against input level on the model with the slow corner's parameters (`make
-level-sweep`). The SNDR peaks at 55.6 dB at -3 dBFS and the loop overloads above 0 dBFS. Between
--15 and -9 dBFS the figure dips by about 2 dB, and it stays at 45 dB or more from -15 to 0 dBFS.
-Grey triangles mark levels whose tone lies under the noise, where the figure is only an
-upper bound.
+level-sweep`). The SNDR peaks at 55.3 dB at -3 dBFS and the loop overloads above 0 dBFS. The
+figure is not monotonic below -6 dBFS (45.6 dB at -9 dBFS against 48.2 dB at -12 dBFS), and it
+stays at 45 dB or more from -15 to 0 dBFS. Levels from -48 dBFS down carry nothing in the band (the loop's idle pattern), so they have no
+point.
 
 ![SNDR against level at ss](sndr_level_ss.png)
 
@@ -168,7 +169,7 @@ The drawn resonator core (`make layout-plot`):
 ## Open items
 
 The rows that are not met stand in `signoff/pending`, which CI prints. For a user of the macro the
-ones that matter are these: the two DAC symbols differ by up to 0.48% of a symbol in a 30-sample
+ones that matter are these: the two DAC symbols differ by up to 0.133% of a symbol in a 30-sample
 mismatch run (limit 0.1%), f0 drifts with the supply with the codes held, and at the crossing of
 the fast corner, 85 C and 1.71 V with resistors and capacitors high the DAC's PMOS cascodes lose
 21 mV of headroom at the node peak.

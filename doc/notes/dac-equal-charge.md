@@ -13,15 +13,58 @@ The switch gates now swing between VDDD and a level VL one PMOS diode below VDDD
 near the tail node, so the off switch is just off and the gates cross near 1.4 V with both
 switches on. Each gate has a PMOS pull-up and a PMOS pull-down to VL, and a cross-coupled NAND
 pair orders their gates so that a driver always turns off before its partner turns on. Both
-symbols start on a QB edge. A 5 fF MIM load on QB matches the load that Q carries, and with it
-the two QB edges stay within 10 to 17 ps of each other at every corner. The rise path has one
-stage more than the fall path, and a slow NMOS stack in the fall path makes up for it. The
-tail node now dips by 105 to 111 mV, and the asymmetry is 0.016%, 0.035% and 0.009% at tt, ss
-and ff. The delay from the flip-flop's clock edge grew from 0.53 to 0.67 ns at tt.
+symbols start on a QB edge. A 2.4 by 2.4 um MIM load on QB matches the load that Q carries, so
+the two QB edges stay close at every corner. The rise path has one stage more than the fall
+path, and a slow NMOS stack in the fall path (XU3 and XU4, 1 um) makes up for it. The tail node
+dips by 81 to 93 mV, and the asymmetry is 0.031%, 0.024% and 0.043% at tt, ss and ff. The delay
+from the flip-flop's clock edge to the DAC's switching is 0.37 ns at tt (0.48 ns at ss, 0.31 ns
+at ff).
 
-Mismatch is not solved. In 30 samples at tt the asymmetry has a sigma of 0.22% (0.18% with the
-first cut's drive), and the worst sample reads 0.48%. Scratch runs that followed each node in
-six samples put about 35 ps of the rise-to-fall skew in the flip-flop's Q and QB inverters and
-about 10 ps in the NAND pair. The DAC's ports carry no clock, so the DAC cannot retime the
-edges. Meeting the 0.1% aim in mismatch needs larger, faster output inverters in the
-flip-flop, or Q and QB taken from matched stages, and larger devices in the NAND pair.
+## Mismatch
+
+The first cut's minimum output inverters in the flip-flop put about 35 ps sigma of rise-to-fall
+skew on the QB edges, and the NAND pair about 10 ps. In 30 samples at tt the asymmetry had a
+sigma of 0.22%, and the worst sample read 0.48%. The output inverters are now three and four
+times minimum with standard-Vt PMOS (XI2 1.5 and 3 um, XI3 2 and 4 um), and the qi stage (XM7 to
+XM9) is doubled to drive them at the old speed. The skew between the two transitions' switching
+instants then has a sigma of 2.6 ps.
+
+In 30 samples at tt the asymmetry now reads 0.133% at worst (sample 9) and exceeds 0.1% in 7
+samples. The signed figure has a sigma of 0.063% on output A and 0.057% on output B. The row
+dac_symbol_asymmetry_mismatch is therefore still missed. Two parts remain, of about equal size:
+
+| Part | Sigma | Cause |
+|---|---|---|
+| Per output | 0.048% | Vt mismatch of the switch pair (XMA5 and XMA6, XMB5 and XMB6) |
+| Shared by A and B | 0.036% | Edges from the flip-flop through the NAND pair and gate drivers |
+
+The tail node rests at a different level in the two symbols, by the Vt difference of its two
+switches (15.7 mV sigma in 30 samples). It steps by that amount at every transition, and the charge
+comes from the output whose switch turns on in both directions, so the two transitions add rather
+than cancel. Each sample's asymmetry follows this step by 0.0031% per mV, which matches about 7 fF
+on the tail node. Larger switches are expected to help little, because the on switch's gate-source
+capacitance grows with the area that lowers its Vt mismatch. Once the per-output step is taken out,
+the rest correlates between A and B at 0.99, so it lies in the flip-flop and the DAC's drivers.
+
+### Attempts
+
+Wider output inverters alone (the sizes above, with the MIM on QB enlarged from 1.58 to 2.4 um
+to keep Q and QB equally loaded) moved the nominal balance to +0.21% at tt, because the rise
+path gained more from the faster Q and QB edges than the fall path, which keeps its slow stack.
+Four samples read 0.12% to 0.33%, within 0.12% of the nominal figure.
+
+Widening XU3 and XU4 from 0.63 to 1 um restored the balance to -0.031% at tt, +0.024% at ss and
++0.043% at ff. This is the design described above, and it gives the 30-sample figures above.
+
+Doubling the gate drivers (XG1 to XG4, 2 um) cut the tail dip from 82 to 57 mV at tt, but four
+samples read 0.03% to 0.15%, no better than before, and the corners moved to +0.10% at ss and
++0.12% at ff. The drivers were returned to 1 um.
+
+A larger slow stack at the same strength (XU3 and XU4 2.2 um by 0.3 um) with the qi pull-down
+doubled again (XM8 and XM9 2 um) left the shared part unchanged in four samples, within about 0.06%
+of its nominal figure, and moved the nominal balance to +0.34% at tt, so it was not kept.
+
+Meeting 0.1% in every sample needs both parts cut. The per-output part needs less capacitance on
+the tail node for the same switch matching, or a tail node that does not move between the symbols.
+The shared part has not yet been traced to single devices, and a run that follows each node of the
+edge path in a few samples, as was done for the first cut, should come first.

@@ -15,17 +15,21 @@ the mean power over four noise seeds, because one record moves by a dB or two wi
 
 | Corner | Excess delay | Weight A | Weight B | SNDR, equal weights | SNDR, matched weights |
 |---|---|---|---|---|---|
-| tt | 0.026 T (0.61 ns) | 0.979 | 1.062 | 54.39 dB | 54.47 dB |
-| ss | 0.038 T (0.88 ns) | 0.969 | 1.090 | 54.50 dB | 52.95 dB |
-| ff | 0.021 T (0.48 ns) | 0.983 | 1.049 | 56.81 dB | 55.13 dB |
+| tt | 0.013 T (0.30 ns) | 0.990 | 1.031 | 54.21 dB | 53.80 dB |
+| ss | 0.017 T (0.40 ns) | 0.986 | 1.040 | 54.46 dB | 54.27 dB |
+| ff | 0.011 T (0.25 ns) | 0.991 | 1.026 | 56.16 dB | 56.33 dB |
+
+The delays are those of the flip-flop with its widened output inverters. With the first cut's
+minimum inverters (0.61 ns at tt, 0.88 ns at ss, 0.48 ns at ff) the matched weights cost 1.5 and
+1.7 dB at ss and ff and gained 0.1 dB at tt.
 
 The ideal model with Q = 120 shows the same (57.2 dB equal against 56.7 dB matched at 0.04 T, and
-55.3 against 54.0 dB at 0.1 T). Two weights can restore either the first two samples of a symbol's
-response or the ringing after the pulse ends, not both, and matching the first two costs more in the
-band than the small delay does.
+55.3 against 54.0 dB at 0.1 T). The weights restore the first two samples of a symbol's response,
+while the in-band noise depends on the whole response, and the cause of the small loss with them
+has not been traced further.
 
 ## Decision
 
 The two outputs of `cells/dac.spice` keep equal weights at every corner, because the weight ratio
-does not pay at any of them. The tt and ss rows come from the model bench's parameters at those
-corners and the ff row from the modulator bench's block runs at ff, which are the same block runs.
+does not pay at any of them. The rows come from the parameters of one model bench run at each
+corner (`make excess-delay`).

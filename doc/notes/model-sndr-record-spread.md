@@ -19,3 +19,13 @@ power to the mean noise power, and the bench prints the seed-to-seed sigma besid
 (model_sndr_sigma_db). The tone is the mean of the 16 fitted amplitudes. At tt this gives 28.50 dB
 against 27.25 dB on transistors (sndr_delta_db = -1.25 dB) and a tone delta of +0.02 dB. The whole
 circuit still gives one draw, so a delta up to about 2 dB can come from the record alone.
+
+## Where it stands
+
+With the flip-flop's widened output inverters the row reads +2.80 dB at tt (29.83 dB on transistors,
+27.03 dB on the model, 2.33 dB sigma from seed to seed), +2.12 dB at ss (28.00 against 25.88 dB,
+0.74 dB sigma) and -1.69 dB at ff, so it misses at tt and ss and stays in signoff/pending. The
+tones agree within 0.07 dB at every corner. Whether the 2 dB gap at ss is a mechanism the model
+lacks or the circuit's own draw can only be told from more whole-circuit records, for example the
+same input at other phases, and at 23 minutes a record that has not been run.
+
