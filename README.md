@@ -56,16 +56,18 @@ maximum, with the pins, the trim procedure and the curves.
 | Sequencer through the stock OpenROAD flow | 0 violations, slack 0.83 ns (slow) and 0.27 ns (fast) | 0, at least 0 | flow |
 | Drawn resonator alone: DRC, LVS, trimmed f0 | clean, matched, -0.77% to +0.46% | +/- 1% | resonator.toml |
 
-The model, modulator, dac, pd, symbol, comparator, headroom, logic and flow figures come from
-`signoff sim signoff/kaybandpass.toml BENCH --corner C` runs of the committed design. The others
-come from the clean-clone `make check` run before the flip-flop's output inverters were widened,
-which those benches do not see through more than the DAC's static load. The model takes every parameter from block runs that
+Every figure in the table comes from one `make check` run on a clean clone with an empty HOME,
+as CI runs it, except the model's SNDR at tt and ff, which come from `signoff sim
+signoff/kaybandpass.toml model --corner tt` (and ff), because CI runs the model bench only at ss,
+where its rows sit. The run took 53 minutes on 8 cores and ended `SIGNOFF OPEN` for
+`signoff/kaybandpass.toml` (every failing row is on the pending list, and the three planted faults
+were caught) and `SIGNOFF PASS` for `signoff/resonator.toml`. The model takes every parameter from block runs that
 its own bench makes at the corner, at the codes of its own trim search: the resonator's two nodes
 fitted to ac runs, the Gm cell's compression from a dc sweep, the comparator's offset and
 hysteresis, each DAC output's currents, switching delays and transition charge, the clock taps'
 skew, and an input noise density from .noise, which is an estimate. Each whole-circuit transient of
-64 + 512 clocks took 23 to 24 minutes of one core on the extracted resonator (transient_s), with the
-machine loaded. The
+64 + 512 clocks took 24 to 27 minutes of one core on the extracted resonator in that run
+(transient_s), with every core busy. The
 spectrum in `doc/spectrum_tt.png` was plotted by `scripts/plot_spectrum.py` from the bit stream of
 the modulator bench at tt. The crossings of the supply, temperature and passive ranges are in
 `doc/crossings.md`.
