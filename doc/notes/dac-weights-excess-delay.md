@@ -1,7 +1,7 @@
 # DAC weights under the loop's excess delay
 
 The DAC switches a little after the comparator samples plus one clock: the flip-flop's clock-to-
-output delay and the DAC drivers, less the lead of the flip-flop's clock tap over the comparator's.
+output delay and the DAC drivers, less the time by which the flip-flop's clock tap precedes the comparator's.
 The model bench measures it at each corner, and the architecture's Loop section gives the weights
 that an excess delay t_d asks for (0.984 and 1.048 of nominal for outputs A and B at 0.02 T), which
 restore the node-B samples of a single symbol at two and three clocks. `kaybandpass.model.
