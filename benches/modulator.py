@@ -2,9 +2,11 @@
 """Whole-circuit modulator bench"""
 
 import argparse
+import dataclasses
 import os
 import subprocess
 import time
+from pathlib import Path
 
 import numpy as np
 
@@ -56,6 +58,23 @@ def clock_edge(n):
 
 
 STOP_S = clock_edge(LAST_CLOCK + 1) + 2e-9
+
+# A record of this many clocks or more is also judged in the 200 kHz channel, beside the image of the
+# tone about f0 (2 f0 - f_tone), for the transistors and for the model with and without its noise term
+CHANNEL_RECORD = 4096
+CHANNEL_HZ = 200e3
+
+
+def set_record(record):
+    """Set the record length; the tone keeps its frequency, on bin 129 of every 512 clocks."""
+    global RECORD, TONE_BIN, F_TONE_HZ, LAST_CLOCK, STOP_S
+    if record < 512 or record % 512:
+        raise SystemExit(f"record of {record} clocks is not a multiple of 512")
+    RECORD = record
+    TONE_BIN = 129 * record // 512
+    F_TONE_HZ = TONE_BIN * FS_HZ / RECORD
+    LAST_CLOCK = SETTLE_CLOCKS + RECORD
+    STOP_S = clock_edge(LAST_CLOCK + 1) + 2e-9
 
 
 def deck(conditions, ftrim, qtrim, amplitude):
@@ -112,7 +131,7 @@ def clock_of(event_s, edges_s):
     return int(np.count_nonzero((edges_s > RELEASE_S) & (edges_s <= event_s)))
 
 
-def model_records(parameters, amplitude):
+def model_records(parameters, amplitude, seeds=MODEL_SEEDS):
     """The model's bit streams for the same input and clocks as the whole circuit, one for each noise seed.
 
     The model starts at rest when SHORT releases the nodes on clock 56. DOUT in clock n holds the
@@ -121,7 +140,7 @@ def model_records(parameters, amplitude):
     release = 56
     first = SETTLE_CLOCKS + 1 - 1 - release
     records = []
-    for seed in range(1, MODEL_SEEDS + 1):
+    for seed in range(1, seeds + 1):
         run = model.run(parameters, amplitude, F_TONE_HZ, first + RECORD, start_s=clock_edge(release), seed=seed)
         records.append(run.decisions[first:first + RECORD])
     return records
@@ -150,10 +169,46 @@ def model_figures(records, level_dbfs):
     return tone, share, 10 * np.log10(np.mean(signal) / np.mean(noise)), float(np.std(single))
 
 
+def channel_figures(bits):
+    """SNDR in the 200 kHz channel and the tone's image about f0 in dBc, for one long record."""
+    found = spectrum.sndr(bits, FS_HZ, F_TONE_HZ, F0_HZ, CHANNEL_HZ)
+    tone = spectrum.fit_tone(bits, FS_HZ, F_TONE_HZ)
+    image = spectrum.fit_tone(bits, FS_HZ, 2 * F0_HZ - F_TONE_HZ)
+    return found, 20 * np.log10(image.amplitude / tone.amplitude)
+
+
+def print_channel(stream, parameters, amplitude):
+    """Judge a long record in the channel against the model, noiseless and with its noise term."""
+    quiet = dataclasses.replace(parameters, noise_v_per_rthz=0.0)
+    noiseless = model_records(quiet, amplitude, seeds=1)[0]
+    noisy = model_records(parameters, amplitude)
+    measured, image = channel_figures(stream)
+    clean, clean_image = channel_figures(noiseless)
+    pooled = [channel_figures(bits) for bits in noisy]
+    signal = np.mean([found.signal_power for found, _ in pooled])
+    noise = np.mean([found.noise_power for found, _ in pooled])
+    noisy_sndr = 10 * np.log10(signal / noise)
+    noisy_image = 20 * np.log10(np.mean([10 ** (level / 20) for _, level in pooled]))
+    print(f"channel of {CHANNEL_HZ / 1e3:.0f} kHz over {RECORD} clocks: transistors {measured.sndr_db:.2f} dB, "
+          f"model without noise {clean.sndr_db:.2f} dB, model with noise {noisy_sndr:.2f} dB "
+          f"({MODEL_SEEDS} seeds); image {image:.1f}, {clean_image:.1f} and {noisy_image:.1f} dBc", flush=True)
+    np.savetxt(Path(os.environ["SIGNOFF_DIR"]) / "model_noiseless_bits.txt", noiseless, fmt="%d")
+    print(f"sndr_channel_db = {measured.sndr_db:.3f}")
+    print(f"model_sndr_channel_db = {clean.sndr_db:.3f}")
+    print(f"model_noisy_sndr_channel_db = {noisy_sndr:.3f}")
+    print(f"channel_delta_db = {measured.sndr_db - clean.sndr_db:.3f}")
+    print(f"channel_delta_noisy_db = {measured.sndr_db - noisy_sndr:.3f}")
+    print(f"image_dbc = {image:.2f}")
+    print(f"model_image_dbc = {clean_image:.2f}")
+    print(f"model_noisy_image_dbc = {noisy_image:.2f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Whole-circuit modulator bench")
     parser.add_argument("--level-dbfs", type=float, default=LEVEL_DBFS, help="input level, read at the bit stream")
+    parser.add_argument("--record", type=int, default=RECORD, help="clocks judged after VALID, a multiple of 512")
     arguments = parser.parse_args()
+    set_record(arguments.record)
     amplitude = MINUS_3_DBFS_V * 10 ** ((arguments.level_dbfs - LEVEL_DBFS) / 20)
     conditions = Conditions()
     folder = conditions.folder
@@ -252,6 +307,8 @@ def main():
         print(f"model_sndr_sigma_db = {model_spread:.3f}")
     if measured is not None and model_sndr is not None:
         print(f"sndr_delta_db = {measured - model_sndr:.3f}")
+    if RECORD >= CHANNEL_RECORD:
+        print_channel(stream, parameters, amplitude)
     print(f"release_clock = {release_clock}")
     print(f"valid_clock = {valid_clock}")
     print(f"idd_ma = {abs(average_a) * 1e3:.4f}")
