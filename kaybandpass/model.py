@@ -25,7 +25,9 @@ class DacOutput:
 
     Each symbol drives a steady current, and the switch to a new symbol comes a delay after the
     flip-flop's clock edge. A transition can leave a charge of its own beyond that delayed step
-    (charge injection, the tail node's dip), which the model adds at the switching instant.
+    (charge injection, the tail node's dip), which the model adds at the switching instant. That
+    charge can follow the differential voltage of the node that the output drives, by a slope in
+    coulombs per volt.
     """
 
     plus_a: float
@@ -34,9 +36,16 @@ class DacOutput:
     fall_delay_s: float
     rise_residual_c: float
     fall_residual_c: float
+    rise_residual_c_per_v: float = 0.0
+    fall_residual_c_per_v: float = 0.0
 
     def current(self, symbol):
         return self.plus_a if symbol > 0 else self.minus_a
+
+    def residual(self, rising, node_v):
+        if rising:
+            return self.rise_residual_c + self.rise_residual_c_per_v * node_v
+        return self.fall_residual_c + self.fall_residual_c_per_v * node_v
 
 
 @dataclass(frozen=True)
@@ -164,7 +173,7 @@ class Parameters:
 
 
 # Units for the printed parameter list
-UNITS = {"_f": "F", "_s": "s", "_a": "A", "_c": "C", "_v": "V", "_hz": "Hz", "_rthz": "V/sqrt(Hz)"}
+UNITS = {"_c_per_v": "C/V", "_f": "F", "_s": "s", "_a": "A", "_c": "C", "_v": "V", "_hz": "Hz", "_rthz": "V/sqrt(Hz)"}
 
 
 def unit_of(name):
@@ -322,11 +331,10 @@ def run(parameters, amplitude_v, frequency_hz, clocks, start_s=0.0, phase_rad=0.
                                                draw_index)
                 elapsed = instant
             dac = dacs[index]
-            residual = dac.rise_residual_c if pending > 0 else dac.fall_residual_c
             if index == 0:
-                xa += residual / ca
+                xa += dac.residual(pending > 0, xa) / ca
             else:
-                xb += residual / cb
+                xb += dac.residual(pending > 0, xb) / cb
             state[index] = pending
             currents[index] = dac.current(pending)
         xa, xb, draw_index = integrate(t + elapsed, xa, xb, period - elapsed, substeps, currents[0], currents[1],

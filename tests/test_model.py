@@ -250,3 +250,34 @@ def test_delay_weights_match_the_architecture():
     assert model.delay_weights(0.0) == pytest.approx((1.0, 1.0))
     with pytest.raises(model.ParameterError):
         model.delay_weights(-1e-9)
+
+
+# DAC charge that follows the node
+def image_dbc(parameters, record=32768):
+    frequency = model.tone_frequency(record, 8)
+    amplitude = parameters.full_scale_v() * 10 ** (-3 / 20)
+    bits = model.run(parameters, amplitude, frequency, 64 + record).decisions[64:]
+    tone = spectrum.fit_tone(bits, parameters.clock_hz, frequency)
+    image = spectrum.fit_tone(bits, parameters.clock_hz, 2 * model.F0_HZ - frequency)
+    return 20 * np.log10(image.amplitude / tone.amplitude)
+
+
+def test_charge_that_follows_the_node_makes_an_image():
+    ideal = model.ideal(q=120)
+    # 2% of a symbol at the node peak of about 0.46 V, the same sign on both edges
+    slope = -0.02 * 10e-6 / model.CLOCK_HZ / 0.46
+    leaky = dataclasses.replace(ideal.dac_a, rise_residual_c_per_v=slope, fall_residual_c_per_v=slope)
+    plain = image_dbc(ideal)
+    mixed = image_dbc(dataclasses.replace(ideal, dac_a=leaky, dac_b=leaky))
+    assert mixed > plain + 6
+
+
+def test_residual_slope_names_its_unit():
+    assert model.unit_of("dac_a_rise_residual_c_per_v") == "C/V"
+
+
+def test_old_parameter_files_read_without_the_slopes():
+    data = json.loads(model.ideal().to_json())
+    for output in ("dac_a", "dac_b"):
+        del data[output]["rise_residual_c_per_v"], data[output]["fall_residual_c_per_v"]
+    assert model.Parameters.from_json(json.dumps(data)).dac_a.rise_residual_c_per_v == 0.0

@@ -1,0 +1,105 @@
+"""f0 trim from the bit stream"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from kaybandpass import spectrum
+
+CHANNEL_HZ = 200e3
+SEGMENT = 8192
+FTRIM_CODES = 64
+FIT_CODES = 5
+MAX_RECORDS = 24
+
+
+class DoutTrimError(RuntimeError):
+    pass
+
+
+@dataclass
+class DoutTrim:
+    ftrim: int
+    vertex: float
+    noise_db: dict
+    records: int
+
+
+def channel_noise(bits, clock_hz, f_center_hz, tone_hz=None, channel_hz=CHANNEL_HZ, segment=SEGMENT):
+    """Mean power per bin of the bit stream in the channel, from half-overlapping windowed segments.
+
+    A tone inside the channel is left out with its window's main lobe.
+    """
+    values = spectrum.bipolar(bits)
+    if values.size < 2 * segment:
+        raise ValueError(f"record of {values.size} bits is shorter than two segments of {segment}")
+    window = spectrum.blackman_harris(segment)
+    total, count = 0.0, 0
+    for start in range(0, values.size - segment + 1, segment // 2):
+        total = total + np.abs(np.fft.rfft(values[start:start + segment] * window)) ** 2
+        count += 1
+    power = total / count / np.sum(window**2)
+    frequency = np.fft.rfftfreq(segment, 1 / clock_hz)
+    keep = np.abs(frequency - f_center_hz) <= channel_hz / 2
+    if tone_hz is not None:
+        keep &= np.abs(frequency - tone_hz) > (spectrum.MAIN_LOBE_BINS + 1) * clock_hz / segment
+    if np.count_nonzero(keep) < 8:
+        raise ValueError("channel holds too few bins for this segment length")
+    noise = float(np.mean(power[keep]))
+    if not noise > 1e-12 * float(np.mean(power)):
+        raise ValueError("channel holds no noise")
+    return noise
+
+
+def search(noise_at, start=FTRIM_CODES // 2, codes=FTRIM_CODES, fit_codes=FIT_CODES, max_records=MAX_RECORDS):
+    """Choose FTRIM for the least bit-stream noise in the channel around fs/4.
+
+    noise_at(code) returns the channel noise power of a record taken at that code, or infinity for a
+    record in which the loop does not work (a test tone missing, an idle pattern). The noise is least
+    where the resonator's f0 sits at fs/4 and rises on either side, so the search walks downhill in
+    halving steps, then fits a parabola to the noise over fit_codes codes about the lowest one and
+    keeps the code nearest its vertex, within that stretch.
+    """
+    measured = {}
+
+    def noise(code):
+        if code not in measured:
+            if len(measured) >= max_records:
+                raise DoutTrimError(f"no minimum found in {max_records} records")
+            value = float(noise_at(code))
+            if np.isnan(value) or value <= 0:
+                raise DoutTrimError(f"record at FTRIM={code} gave noise {value}")
+            measured[code] = value
+        return measured[code]
+
+    # Walk downhill in halving steps
+    code = min(max(int(start), 0), codes - 1)
+    step = 8
+    while step >= 1:
+        while True:
+            neighbours = [c for c in (code - step, code + step) if 0 <= c < codes]
+            best = min(neighbours, key=noise)
+            if noise(best) < noise(code):
+                code = best
+            else:
+                break
+        step //= 2
+    if not np.isfinite(noise(code)):
+        raise DoutTrimError(f"no working record near FTRIM={code}")
+
+    # Fit the noise in dB about the lowest code
+    half = fit_codes // 2
+    low = min(max(code - half, 0), codes - fit_codes)
+    window = np.arange(low, low + fit_codes)
+    levels = np.array([10 * np.log10(noise(int(c))) for c in window])
+    usable = np.isfinite(levels)
+    vertex = float(code)
+    if np.count_nonzero(usable) >= 3:
+        curvature, slope, _ = np.polyfit(window[usable] - code, levels[usable], 2)
+        if curvature > 0:
+            vertex = code - slope / (2 * curvature)
+    vertex = float(np.clip(vertex, window[0], window[-1]))
+    chosen = int(round(vertex))
+    return DoutTrim(ftrim=chosen, vertex=vertex,
+                    noise_db={c: 10 * np.log10(v) for c, v in sorted(measured.items())},
+                    records=len(measured))
