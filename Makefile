@@ -5,7 +5,7 @@ CONFIG := signoff/kaybandpass.toml
 TYPICAL_RUN := build/signoff/kaybandpass.sim.modulator/spec/modulator/tt
 export TMPDIR := /tmp
 
-.PHONY: all setup build sequencer layout layout-plot typical test flow signoff check crossings channel clean
+.PHONY: all setup build sequencer layout layout-plot typical test flow signoff check crossings channel dout-study clean
 
 all: build
 
@@ -109,6 +109,10 @@ excess-delay: setup build
 # Whole circuit and model at -40 dBFS, outside CI
 low-level: setup build
 	signoff run sweeps/sweeps.toml
+
+# What the bit stream shows of f0 and Q, on the ideal loop model
+dout-study: setup
+	$(PYTHON) scripts/dout_trim_study.py
 
 # Whole circuit at ss for 4096 clocks, judged in the 200 kHz channel against the model, outside CI
 channel: setup build

@@ -1,0 +1,38 @@
+# Trimming f0 from the bit stream
+
+Node B is not a pin, so a trim in the radio must work from DOUT. The first idea was to find the
+noise notch of the bit stream, which linear theory puts at the resonator's f0, and to fit its
+centre. On the ideal loop model it does not work. With a -6 dBFS test tone 1.5 MHz above fs/4 and
+300 nV/sqrt(Hz) of input noise, the quietest stretch of the spectrum stays at fs/4 (within 0.24%)
+while f0 moves by up to 1% either way, and it follows f0 only once f0 is 2% off (`make dout-study`). The
+one-bit loop locks its quietest point to the clock rather than to the resonator.
+
+The noise in the 200 kHz channel does follow f0. It is least where f0 sits at fs/4 and rises on
+either side, by about 1 dB at 0.5%, 4 dB at 1% and 10 dB at 2% (`make dout-study`, 65,536 clocks,
+two noise seeds). The trim procedure in the package (kaybandpass/dout_trim.py) uses it:
+
+1. Apply a test tone outside the channel (the model bench uses -6 dBFS at 12.2 MHz) and record
+   DOUT at a start code.
+2. Measure the channel noise of each record as the mean power per bin within 100 kHz of fs/4,
+   from half-overlapping Blackman-Harris segments of 8192 clocks.
+3. Walk downhill in FTRIM with steps of 8, 4, 2 and 1 codes.
+4. Fit a parabola in dB to five codes about the lowest and keep the code nearest its vertex.
+
+A record in which the test tone does not come out within 6 dB of its level is a loop that does not
+work, and counts as worse than any other. The model bench runs this search on the model at every
+corner, with each node's capacitance and loss taken linear in the code between node fits at the
+trimmed code and four codes away, and row dout_trim holds its code within one step of the ac
+search's. At tt the search chose FTRIM 24 from ten records of 32,768 clocks (vertex 24.41), where
+the ac search chose 25; the model read -47.54 dB a bin at code 24 (f0 +0.58%) and -47.47 dB at 25
+(f0 -0.54%).
+
+## What it does not do
+
+QTRIM cannot be chosen from the bit stream this way. On the ideal loop model the channel noise
+reads -43.0, -42.7 and -42.5 dB a bin at 1/Q of 1/60, 1/100 and 1/170, which cannot be told apart,
+and rises only above Q = 400 (`make dout-study`). QTRIM therefore still comes from the ac search
+on node B, that is, at characterisation.
+
+The check of the procedure on the whole circuit is not run. Each code needs at least 16,384 clocks
+of bit stream, and a whole-circuit run of 576 clocks takes 24 minutes of one core, so a search of
+ten codes would take over 100 hours.
