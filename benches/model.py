@@ -8,7 +8,7 @@ import time
 
 from trimming import FTRIM_BITS, ROOT, Conditions, LoadedResonator, search
 import blocks
-from kaybandpass import dout_trim, model, spectrum
+from kaybandpass import dout_trim, model
 
 LEVEL_DBFS = -3.0
 
@@ -17,7 +17,6 @@ DOUT_TONE_DBFS = -6.0
 DOUT_TONE_OFFSET_HZ = 1.5e6
 DOUT_CLOCKS = 32768
 DOUT_SETTLE = 64
-DOUT_TONE_WINDOW_DB = 6.0
 SECOND_FIT_CODES = 4
 NODE_FIELDS = ("capacitance_a_f", "capacitance_b_f", "conductance_a_s", "conductance_b_s")
 
@@ -53,13 +52,10 @@ def trim_from_dout(conditions, resonator, result, parameters):
             return math.inf
         amplitude = loop.full_scale_v() * 10 ** (DOUT_TONE_DBFS / 20)
         bits = model.run(loop, amplitude, frequency, DOUT_SETTLE + DOUT_CLOCKS, seed=1).decisions[DOUT_SETTLE:]
-        tone = spectrum.fit_tone(bits, loop.clock_hz, frequency)
-        try:
-            if abs(tone.dbfs - DOUT_TONE_DBFS) > DOUT_TONE_WINDOW_DB:
-                raise ValueError(f"test tone at {tone.dbfs:.1f} dBFS")
-            noise = dout_trim.channel_noise(bits, loop.clock_hz, model.F0_HZ)
-        except ValueError as error:
-            print(f"  FTRIM {code:2d}: f0 {loop.f0_hz / 1e6:.4f} MHz, loop not working ({error})", flush=True)
+        noise, tone = dout_trim.record_noise(bits, loop.clock_hz, model.F0_HZ, frequency, DOUT_TONE_DBFS)
+        if not math.isfinite(noise):
+            print(f"  FTRIM {code:2d}: f0 {loop.f0_hz / 1e6:.4f} MHz, loop not working (test tone at {tone:.1f} "
+                  "dBFS, or no noise in the channel)", flush=True)
             return math.inf
         print(f"  FTRIM {code:2d}: f0 {loop.f0_hz / 1e6:.4f} MHz, channel noise {10 * math.log10(noise):.2f} dB a bin",
               flush=True)
@@ -67,7 +63,7 @@ def trim_from_dout(conditions, resonator, result, parameters):
 
     print(f"FTRIM from the bit stream: {DOUT_CLOCKS} clocks a code, test tone {DOUT_TONE_DBFS:+.0f} dBFS at "
           f"{frequency / 1e6:.3f} MHz", flush=True)
-    return dout_trim.search(noise_at, start=2**FTRIM_BITS // 2)
+    return dout_trim.search(noise_at, codes=2**FTRIM_BITS)
 
 
 def main():

@@ -1,5 +1,6 @@
 """f0 trim from the bit stream"""
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -10,7 +11,9 @@ CHANNEL_HZ = 200e3
 SEGMENT = 8192
 FTRIM_CODES = 64
 FIT_CODES = 5
-MAX_RECORDS = 24
+COARSE_STEP = 8
+MAX_RECORDS = 32
+TONE_WINDOW_DB = 6.0
 
 
 class DoutTrimError(RuntimeError):
@@ -51,14 +54,32 @@ def channel_noise(bits, clock_hz, f_center_hz, tone_hz=None, channel_hz=CHANNEL_
     return noise
 
 
-def search(noise_at, start=FTRIM_CODES // 2, codes=FTRIM_CODES, fit_codes=FIT_CODES, max_records=MAX_RECORDS):
+def record_noise(bits, clock_hz, f_center_hz, tone_hz, tone_dbfs, window_db=TONE_WINDOW_DB):
+    """Channel noise of a record taken with a test tone, or infinity where the loop does not work.
+
+    A loop far from fs/4 can sit in a pattern with little in the channel, so a record counts only
+    if it carries the test tone within window_db of its level. Returns the noise and the tone in dBFS.
+    """
+    tone = spectrum.fit_tone(spectrum.bipolar(bits), clock_hz, tone_hz).dbfs
+    if abs(tone - tone_dbfs) > window_db:
+        return math.inf, tone
+    try:
+        return channel_noise(bits, clock_hz, f_center_hz), tone
+    except ValueError as error:
+        if "no noise" not in str(error):
+            raise
+        return math.inf, tone
+
+
+def search(noise_at, codes=FTRIM_CODES, coarse_step=COARSE_STEP, fit_codes=FIT_CODES, max_records=MAX_RECORDS):
     """Choose FTRIM for the least bit-stream noise in the channel around fs/4.
 
     noise_at(code) returns the channel noise power of a record taken at that code, or infinity for a
     record in which the loop does not work (a test tone missing, an idle pattern). The noise is least
-    where the resonator's f0 sits at fs/4 and rises on either side, so the search walks downhill in
-    halving steps, then fits a parabola to the noise over fit_codes codes about the lowest one and
-    keeps the code nearest its vertex, within that stretch.
+    where the resonator's f0 sits at fs/4 and rises on either side. The search scans the range in
+    coarse steps, because far from fs/4 the loop does not work at all, then walks downhill from the
+    best code in halving steps, fits a parabola to the noise over fit_codes codes about the lowest
+    one and keeps the code nearest its vertex, within that stretch.
     """
     measured = {}
 
@@ -72,9 +93,13 @@ def search(noise_at, start=FTRIM_CODES // 2, codes=FTRIM_CODES, fit_codes=FIT_CO
             measured[code] = value
         return measured[code]
 
+    # Scan the range coarsely
+    code = min(range(coarse_step // 2, codes, coarse_step), key=noise)
+    if not np.isfinite(noise(code)):
+        raise DoutTrimError(f"no working record in the coarse scan of {codes} codes")
+
     # Walk downhill in halving steps
-    code = min(max(int(start), 0), codes - 1)
-    step = 8
+    step = coarse_step // 2
     while step >= 1:
         while True:
             neighbours = [c for c in (code - step, code + step) if 0 <= c < codes]
@@ -84,8 +109,6 @@ def search(noise_at, start=FTRIM_CODES // 2, codes=FTRIM_CODES, fit_codes=FIT_CO
             else:
                 break
         step //= 2
-    if not np.isfinite(noise(code)):
-        raise DoutTrimError(f"no working record near FTRIM={code}")
 
     # Fit the noise in dB about the lowest code
     half = fit_codes // 2

@@ -47,6 +47,22 @@ def test_garbled_levels_fail():
         dout_trim.channel_noise(np.full(32768, 0.5), CLOCK_HZ, F0_HZ)
 
 
+def test_record_without_its_test_tone_does_not_count():
+    rng = np.random.default_rng(7)
+    noise = 0.3 * rng.standard_normal(32768)
+    tone = 0.5 * np.cos(2 * np.pi * 12.2e6 / CLOCK_HZ * np.arange(noise.size))
+    working, level = dout_trim.record_noise(np.sign(noise + tone), CLOCK_HZ, F0_HZ, 12.2e6, -6.0)
+    assert math.isfinite(working) and abs(level + 6) < 6
+    assert dout_trim.record_noise(np.sign(noise), CLOCK_HZ, F0_HZ, 12.2e6, -6.0)[0] == math.inf
+
+
+def test_idle_pattern_with_its_tone_does_not_count():
+    pattern = np.tile([1, -1], 16384).astype(float)
+    tone = np.cos(2 * np.pi * 12.2e6 / CLOCK_HZ * np.arange(pattern.size))
+    bits = np.sign(pattern + 0.9 * tone + 1e-9)
+    assert dout_trim.record_noise(bits, CLOCK_HZ, F0_HZ, 12.2e6, -6.0)[0] == math.inf
+
+
 # Search on known curves
 @pytest.mark.parametrize("vertex, chosen", [(37.3, 37), (12.6, 13), (30.5001, 31), (5.0, 5)])
 def test_search_finds_the_least_noise(vertex, chosen):
@@ -63,6 +79,12 @@ def test_search_passes_over_records_that_do_not_work():
     curve = parabola(40.2)
     result = dout_trim.search(lambda code: math.inf if code < 24 else curve(code))
     assert result.ftrim == 40
+
+
+def test_search_finds_a_narrow_working_stretch():
+    curve = parabola(50.3)
+    result = dout_trim.search(lambda code: curve(code) if 45 <= code <= 55 else math.inf)
+    assert result.ftrim == 50
 
 
 def test_search_without_a_working_record_fails():
@@ -84,6 +106,6 @@ def test_search_on_the_loop_model():
         parameters = dataclasses.replace(model.ideal(q=120, f0_error=error), noise_v_per_rthz=1.13e-7)
         run = model.run(parameters, parameters.full_scale_v() * 10 ** (-6 / 20), F0_HZ + 1.5e6, 16384 + 64,
                         seed=code + 1)
-        return dout_trim.channel_noise(run.decisions[64:], CLOCK_HZ, F0_HZ)
+        return dout_trim.record_noise(run.decisions[64:], CLOCK_HZ, F0_HZ, F0_HZ + 1.5e6, -6.0)[0]
 
     assert dout_trim.search(noise_at).ftrim in (30, 31)
