@@ -15,16 +15,19 @@ two noise seeds). The trim procedure in the package (kaybandpass/dout_trim.py) u
    DOUT at a start code.
 2. Measure the channel noise of each record as the mean power per bin within 100 kHz of fs/4,
    from half-overlapping Blackman-Harris segments of 8192 clocks.
-3. Walk downhill in FTRIM with steps of 8, 4, 2 and 1 codes.
+3. Scan FTRIM in steps of 8 codes, because far from fs/4 the loop does not work at all, then walk
+   downhill from the best code in steps of 4, 2 and 1.
 4. Fit a parabola in dB to five codes about the lowest and keep the code nearest its vertex.
 
 A record in which the test tone does not come out within 6 dB of its level is a loop that does not
 work, and counts as worse than any other. The model bench runs this search on the model at every
 corner, with each node's capacitance and loss taken linear in the code between node fits at the
 trimmed code and four codes away, and row dout_trim holds its code within one step of the ac
-search's. At tt the search chose FTRIM 24 from ten records of 32,768 clocks (vertex 24.41), where
-the ac search chose 25; the model read -47.54 dB a bin at code 24 (f0 +0.58%) and -47.47 dB at 25
-(f0 -0.54%).
+search's. On the design before the DAC and bank changes, the first version of the search (without
+the coarse scan) chose FTRIM 24 at tt, where the ac search chose 25 (-47.54 dB a bin at code 24
+with f0 +0.58%, -47.47 dB at 25 with f0 -0.54%), and 43 at ff, as the ac search did. At ss it
+stalled, because mid codes put f0 20% low, where no record carries the test tone, which is why
+the search now scans first. With the scan it chose 13 at ss from 15 records, as the ac search did.
 
 ## What it does not do
 
