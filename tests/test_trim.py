@@ -1,10 +1,12 @@
 # Trim search tests
 
 import itertools
+import math
+import random
 
 import pytest
 
-from kaybandpass.trim import TrimError, search, worst_case
+from kaybandpass.trim import TrimError, first_at_or_below, search, worst_case
 
 TARGET = 10.7e6
 NOMINAL = 1.8
@@ -162,3 +164,100 @@ def test_worst_case_unstable_point_wins():
     results = [(10.7e6, 150.0), (10.7e6, None)]
     assert worst_case(results).q is None
     assert worst_case(results[::-1]).q is None
+
+
+def bisection(codes, values, target):
+    low, high = 0, codes
+    while low < high:
+        middle = (low + high) // 2
+        if values[middle] <= target:
+            high = middle
+        else:
+            low = middle + 1
+    return low
+
+
+class Counted:
+    def __init__(self, values):
+        self.values = values
+        self.codes = []
+
+    def __call__(self, code):
+        self.codes.append(code)
+        return self.values[code]
+
+
+def test_predicted_search_agrees_with_bisection():
+    generator = random.Random(7)
+    for trial in range(2000):
+        codes = generator.choice((16, 64))
+        steps = [generator.uniform(0.2, 3) for _ in range(codes)]
+        values = [100 - sum(steps[:code]) for code in range(codes)]
+        if generator.random() < 0.3:
+            cut = generator.randrange(codes)
+            values = values[:cut] + [float("-inf")] * (codes - cut)
+        target = generator.uniform(values[0] + 5, values[-1] - 5) if math.isfinite(values[-1]) \
+            else generator.uniform(90, 105)
+        value = Counted(values)
+        code = first_at_or_below(codes, value, target, slope=-1)
+        assert code == bisection(codes, values, target), (trial, values, target)
+        assert len(value.codes) == len(set(value.codes))
+        assert len(value.codes) <= 2 * codes.bit_length()
+    print(f"{trial + 1} monotonic curves agree with a bisection")
+
+
+def test_predicted_search_needs_few_codes_on_a_bank():
+    # f0 proportional to 1/C with a binary-weighted bank; both orders of the first two codes
+    f0 = [14.2e6 / (1 + 0.0168 * code) for code in range(64)]
+    for first in (32, 5):
+        value = Counted(f0)
+        code = first_at_or_below(64, value, 10.7e6, linear=lambda f: 1 / f, known={first: f0[first]},
+                                 slope=0.0168 / 10.7e6)
+        print(f"from code {first}: FTRIM {code} after codes {value.codes}")
+        assert code == bisection(64, f0, 10.7e6) == 20
+        assert len(value.codes) <= 3
+
+
+def test_predicted_search_ends_and_known_values():
+    values = list(range(20, 4, -1))
+    assert first_at_or_below(16, Counted(values), 30) == 0
+    assert first_at_or_below(16, Counted(values), 1) == 16
+    value = Counted(values)
+    assert first_at_or_below(16, value, 12.5, known={7: 13, 8: 12}) == 8
+    assert value.codes == []
+
+
+def test_predicted_search_refuses_garbled_values():
+    values = [5.0] + [float("nan")] * 7
+    with pytest.raises(TrimError):
+        first_at_or_below(8, Counted(values), 1.5, slope=-1)
+    with pytest.raises(TrimError):
+        run(lambda ftrim, qtrim, volts: (float("nan"), 100.0))
+
+
+def test_search_measures_fewer_points():
+    model = Resonator()
+    result = run(model)
+    print(f"FTRIM {result.ftrim} QTRIM {result.qtrim} from {model.calls} measurements")
+    assert result.measurements == model.calls
+    assert model.calls <= 22
+
+
+def test_neighbour_worse_at_the_corner_supply_only():
+    # The lower neighbour is better at the supply ends and worst at the corner's supply, in both orders
+    for sign in (1, -1):
+        table = {}
+        for code in range(64):
+            for volts in (*ENDS, NOMINAL):
+                f0 = 14.2e6 / (1 + 0.0168 * code)
+                if code == 19 and volts == NOMINAL:
+                    f0 *= 1 + sign * 0.02
+                table[code, volts] = f0
+
+        def measure(ftrim, qtrim, volts):
+            return table[ftrim, volts] * (1 + 0.0 * qtrim), 1 / (1 / 30 - qtrim / 240)
+
+        result = search(measure, NOMINAL, ENDS)
+        worst = {code: max(abs(table[code, volts] / TARGET - 1) for volts in (*ENDS, NOMINAL))
+                 for code in (result.ftrim - 1, result.ftrim, result.ftrim + 1)}
+        assert worst[result.ftrim] == min(worst.values())
