@@ -4,6 +4,9 @@
 from trimming import F0_HZ, QTRIM_BITS, SUPPLY_RANGE_V, Conditions, LoadedResonator, search
 from kaybandpass import trim
 
+# second temperature of the drift with the codes held, inside -40 to 85 C
+DRIFT_STEP_C = 30
+
 conditions = Conditions()
 resonator = LoadedResonator(conditions)
 result = search(resonator)
@@ -20,6 +23,19 @@ for code in range(2**QTRIM_BITS):
         print(f"q_at_qtrim_{code} = {q:.4g}")
 monotonic = all(later < earlier for earlier, later in zip(inverse_q, inverse_q[1:]))
 print(f"qtrim_monotonic = {int(monotonic)}")
+
+# f0 at the chosen codes and the corner's supply, at the bench's temperature and a second one
+bench_c = float(conditions.temp)
+other_c = bench_c + DRIFT_STEP_C if bench_c + DRIFT_STEP_C <= 85 else bench_c - DRIFT_STEP_C
+f0_here, _ = resonator.measure(result.ftrim, result.qtrim, conditions.vdd)
+resonator.set_supply(conditions.vdd)
+resonator.set_codes(result.ftrim, result.qtrim)
+resonator.set_temperature(other_c)
+f0_there = resonator.ac(f0_here).f0_hz
+resonator.set_temperature(bench_c)
+drift_per_c = (f0_there - f0_here) / F0_HZ / (other_c - bench_c) * 100
+print(f"  f0 {f0_here / 1e6:.4f} MHz at {bench_c:g} C, {f0_there / 1e6:.4f} MHz at {other_c:g} C", flush=True)
+print(f"f0_drift_pct_per_c = {drift_per_c:.4f}")
 
 # 1/Q at both supply ends for the chosen and neighbouring QTRIM codes
 for code in (result.qtrim - 1, result.qtrim, result.qtrim + 1):

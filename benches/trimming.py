@@ -24,6 +24,12 @@ FINE_SPAN = 0.03
 FINE_SPAN_Q = 10
 FINE_SWEEPS = 5
 
+# A point near one already measured starts its fine sweep at a predicted f0 and skips the coarse
+# one. Each ac run solves its own operating point, which costs far more than the sweep's points,
+# so a fit more than FINE_CENTRE from the sweep's centre is swept again around it.
+FINE_CENTRE = 0.005
+BANK_STEP = (trim.BANK_SPAN - 1) / (2**6 - 1)
+
 # ringing: trapezoidal integration adds no numerical damping, so the decay is the circuit's
 RINGING_RUN = "tran 0.25n 4.1u 0 0.25n"
 RINGING_FROM_S = 0.4e-6
@@ -76,6 +82,8 @@ class LoadedResonator:
         self.supply = conditions.vdd
         self.codes = (0, 0)
         self.evaluations = 0
+        self.found_at = {}
+        self.found = self.found_at.setdefault(float(conditions.temp) if conditions.temp else None, {})
 
     def set_supply(self, volts):
         self.supply = volts
@@ -97,14 +105,18 @@ class LoadedResonator:
         self.ng.run(analysis)
         return self.ng.vector("bp") - self.ng.vector("bn")
 
-    def ac(self):
-        """f0 and Q of node B: a coarse sweep, then fine ones narrowed until the peak is resolved."""
+    def ac(self, guess_hz=None):
+        """f0 and Q of node B: a coarse sweep or a guessed f0, then fine sweeps narrowed to the peak."""
         self.evaluations += 1
-        coarse = self._node_b(COARSE_SWEEP)
-        frequency = np.real(self.ng.vector("frequency"))
-        peak = frequency[int(np.argmax(np.abs(coarse)))]
+        if guess_hz is None:
+            coarse = self._node_b(COARSE_SWEEP)
+            frequency = np.real(self.ng.vector("frequency"))
+            peak = frequency[int(np.argmax(np.abs(coarse)))]
+        else:
+            peak = guess_hz
         span = FINE_SPAN
         for _ in range(FINE_SWEEPS):
+            centre = peak
             fine = self._node_b(f"ac lin {FINE_POINTS} {peak * (1 - span):.9g} {peak * (1 + span):.9g}")
             frequency = np.real(self.ng.vector("frequency"))
             peak = frequency[int(np.argmax(np.abs(fine)))]
@@ -113,7 +125,12 @@ class LoadedResonator:
             except resonance.ResonanceError as error:
                 if "near the peak" not in str(error) and "edge of the sweep" not in str(error):
                     raise
+                if guess_hz is not None and "edge of the sweep" in str(error):
+                    return self.ac()
                 span /= 8
+                continue
+            if guess_hz is not None and abs(found.f0_hz / centre - 1) > FINE_CENTRE:
+                peak = found.f0_hz
                 continue
             if abs(found.q) * span <= 2 * FINE_SPAN_Q:
                 return found
@@ -128,18 +145,45 @@ class LoadedResonator:
         keep = time >= RINGING_FROM_S
         return resonance.ringing(time[keep], signal[keep])
 
+    def guess_f0(self, ftrim, qtrim, volts):
+        """f0 predicted from the nearest point measured, with f0 taken as proportional to 1/C."""
+        if not self.found:
+            return None
+        nearest = min(self.found, key=lambda key: (abs(key[1] - qtrim) + abs(key[0] - ftrim) / 8
+                                                   + abs(key[2] - volts) * 20, key))
+        near_f0 = self.found[nearest].f0_hz
+
+        # Take the bank's step from the two furthest codes measured at that QTRIM and supply
+        step = BANK_STEP
+        row = sorted((key[0], found.f0_hz) for key, found in self.found.items() if key[1:] == nearest[1:])
+        if len(row) > 1 and row[0][0] != row[-1][0]:
+            (low_code, low_f0), (high_code, high_f0) = row[0], row[-1]
+            step = (low_f0 - high_f0) / (high_f0 * high_code - low_f0 * low_code)
+        return near_f0 * (1 + step * nearest[0]) / (1 + step * ftrim)
+
     def measure(self, ftrim, qtrim, volts=None):
-        if volts is not None and volts != self.supply:
+        """f0 and Q at the codes and supply, each point simulated once."""
+        volts = self.supply if volts is None else volts
+        key = (ftrim, qtrim, volts)
+        if key in self.found:
+            return self.found[key].f0_hz, self.found[key].q
+        if volts != self.supply:
             self.set_supply(volts)
         self.set_codes(ftrim, qtrim)
         try:
-            found = self.ac()
+            found = self.ac(self.guess_f0(ftrim, qtrim, volts))
         except resonance.ResonanceError as error:
             print(f"  FTRIM {ftrim:2d}, QTRIM {qtrim:2d} at {self.supply:g} V: no resonance ({error})", flush=True)
             return None, None
+        self.found[key] = found
         print(f"  FTRIM {ftrim:2d}, QTRIM {qtrim:2d} at {self.supply:g} V: f0 {found.f0_hz / 1e6:.4f} MHz, "
               f"Q {found.q:.1f}", flush=True)
         return found.f0_hz, found.q
+
+    def set_temperature(self, celsius):
+        """Simulate the runs that follow at another temperature; every run re-evaluates the models."""
+        self.ng.command(f"option temp={celsius}")
+        self.found = self.found_at.setdefault(float(celsius), {})
 
 
 def search(resonator):
