@@ -49,6 +49,9 @@ Cwire_clkd CLKD_PATH 0 15f
 * last decision held on the delay flip-flop's dynamic node
 .ic v(xdut1.xdelay.qi)=0 v(xdut0.xdelay.qi)={vddd}
 
+* KLU, and only the currents that the measures average
+.options klu
+.save i(vdda1) i(vddd1) i(vdda0) i(vddd0) i(vclock_path) i(vsequencer)
 .tran 1n 2u 0 1n
 
 .control
