@@ -64,13 +64,13 @@ def _nearest_pair(points, target):
 def first_at_or_below(codes, value, target, linear=lambda x: x, known=None, hints=(), slope=None):
     """First code whose value is at or below target, for a value that falls as the code rises.
 
-    The answer is the same as a bisection's, but the next code is predicted from a straight line
-    in linear(value) through the points measured so far, so a nearly linear curve needs two or
-    three values. known holds values already measured, which cost nothing. hints are
-    (code, value) points of a related curve, whose shape guides the first guesses, and slope is
-    the guessed change of linear(value) per code when no two points give one. A value that is
-    not finite counts as below every target and is never used in a prediction. After as many
-    predicted codes as a bisection would need, the rest are bisected, which bounds the count.
+    On values that fall monotonically the answer is a bisection's, but the next code is predicted
+    from a straight line in linear(value) through the points measured so far, so a nearly linear
+    curve needs two or three values. known holds values already measured, which cost nothing. hints
+    are (code, value) points of a related curve, whose shape guides the first guesses, and slope is
+    the guessed change of linear(value) per code when no two points give one. A value that is not
+    finite counts as below every target and is never used in a prediction. After as many predicted
+    codes as a bisection would need, the rest are bisected, which bounds the count.
     """
     seen = dict(known or {})
     goal = linear(target)
@@ -106,13 +106,9 @@ def first_at_or_below(codes, value, target, linear=lambda x: x, known=None, hint
                     guess = _crossing((code, number), (code + 1, number + step), goal)
                 elif shape is not None:
                     guess = _crossing(*shape, goal)
-                elif measured and slope:
-                    code, number = measured[0]
+                elif slope and (measured or usable(hints)):
+                    code, number = (measured or usable(hints))[0]
                     guess = _crossing((code, number), (code + 1, number + slope), goal)
-                elif hints and slope:
-                    code, number = usable(hints)[0] if usable(hints) else (None, None)
-                    if code is not None:
-                        guess = _crossing((code, number), (code + 1, number + slope), goal)
         if guess is None or not math.isfinite(guess):
             probe = (low + high) // 2
         else:
