@@ -15,7 +15,7 @@ LEVEL_DBFS = -3.0
 # FTRIM from the bit stream: a test tone outside the channel keeps the loop busy
 DOUT_TONE_DBFS = -6.0
 DOUT_TONE_OFFSET_HZ = 1.5e6
-DOUT_CLOCKS = 32768
+DOUT_CLOCKS = 16384
 DOUT_SETTLE = 64
 SECOND_FIT_CODES = 4
 NODE_FIELDS = ("capacitance_a_f", "capacitance_b_f", "conductance_a_s", "conductance_b_s")
