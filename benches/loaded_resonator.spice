@@ -6,12 +6,13 @@ Rdda vdda_source VDDA 1
 Vddd vddd_source 0 {vddd}
 Rddd vddd_source VDDD 1
 
-* reference current
-Iref VDDA IBIAS 10u
+* Reference current. The release transient starts it with PD, because an ideal source into the
+* opened IBIAS pin has nowhere to go in power-down; the ac run sees only its dc value.
+Iref VDDA IBIAS dc 10u pulse(0 10u {release+1n} 1n 1n 1 2)
 
 * input, 200 ohm a side; the pulse kicks the ringing test
-Vinp vinp_source 0 dc 1.0 ac 0.5 pulse(1.0 1.01 100n 1n 1n 46n 1)
-Vinn vinn_source 0 dc 1.0 ac -0.5 pulse(1.0 0.99 100n 1n 1n 46n 1)
+Vinp vinp_source 0 dc 1.0 ac 0.5 pulse(1.0 1.01 {kick} 1n 1n 46n 1)
+Vinn vinn_source 0 dc 1.0 ac -0.5 pulse(1.0 0.99 {kick} 1n 1n 46n 1)
 Rinp vinp_source VINP 200
 Rinn vinn_source VINN 200
 
@@ -19,10 +20,14 @@ Rinn vinn_source VINN 200
 Iprobe_a AN AP dc 0 ac 0
 Iprobe_b BN BP dc 0 ac 0
 
+* Release from power-down for the ringing test: PD falls at release and SHORT at clock 56, as the
+* sequencer does it. The ac run takes the dc values, with PD and SHORT low.
+.param release=20n short_falls={release+55.5*23.364n} kick={short_falls+50n} edge=200p
+Vpd PD 0 dc 0 pulse({vddd} 0 {release-edge/2} {edge} {edge} 1 2)
+Vshort SHORT 0 dc 0 pulse({vddd} 0 {short_falls-edge/2} {edge} {edge} 1 2)
+
 * static controls; trim bits follow ftrim and qtrim, and a search sets them by alter
 .param ftrim=32 qtrim=0
-Vpd PD 0 0
-Vshort SHORT 0 0
 Vclock CLOCK 0 0
 Vq Q 0 {vddd}
 Vqb QB 0 0

@@ -34,18 +34,22 @@ for code in (result.qtrim - 1, result.qtrim, result.qtrim + 1):
           flush=True)
 
 # Hold the codes and check ac and ringing over the supply range
-from_ac, from_ringing, f0_at = [], [], {}
+# The ringing follows a release from power-down, so its f0 shows what the running macro sees.
+from_ac, from_ringing, f0_at, release_errors = [], [], {}, []
 for volts in sorted({conditions.vdd, *SUPPLY_RANGE_V}):
     resonator.set_supply(volts)
     resonator.set_codes(result.ftrim, result.qtrim)
     found = resonator.ac()
     ringing = resonator.ringing()
     error = (found.f0_hz - F0_HZ) / F0_HZ * 100
+    release_error = (ringing.f0_hz - found.f0_hz) / found.f0_hz * 100
     print(f"  at {volts:g} V: f0 {found.f0_hz / 1e6:.4f} MHz ({error:+.3f}%), Q {found.q:.1f}, "
-          f"ringing f0 {ringing.f0_hz / 1e6:.4f} MHz, Q {ringing.q:.1f}", flush=True)
+          f"after release f0 {ringing.f0_hz / 1e6:.4f} MHz ({release_error:+.3f}% from ac), Q {ringing.q:.1f}",
+          flush=True)
     from_ac.append((found.f0_hz, found.q))
     from_ringing.append((ringing.f0_hz, ringing.q))
     f0_at[volts] = found.f0_hz
+    release_errors.append(release_error)
 
 # Drift left with the codes held
 low, high = SUPPLY_RANGE_V
@@ -58,5 +62,7 @@ worst_ringing = trim.worst_case(from_ringing, F0_HZ)
 print(f"f0_error_pct = {worst.f0_error * 100:.4f}")
 print(f"q = {worst.q:.4g}")
 print(f"q_ring = {worst_ringing.q:.4g}")
+print(f"f0_release_error_pct = {worst_ringing.f0_error * 100:.4f}")
+print(f"f0_release_shift_pct = {max(release_errors, key=abs):.4f}")
 print(f"ftrim = {result.ftrim}")
 print(f"qtrim = {result.qtrim}")

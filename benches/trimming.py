@@ -24,9 +24,14 @@ FINE_SPAN = 0.03
 FINE_SPAN_Q = 10
 FINE_SWEEPS = 5
 
-# ringing: trapezoidal integration adds no numerical damping, so the decay is the circuit's
+# Ringing after a release from power-down, timed as in loaded_resonator.spice: PD falls at 20 ns,
+# SHORT at clock 56 and the input pulse 50 ns later. Trapezoidal integration adds no numerical
+# damping, so the decay is the circuit's.
 RINGING_RUN = "tran 0.25n 4.1u 0 0.25n"
-RINGING_FROM_S = 0.4e-6
+RELEASE_S = 20e-9
+EDGE_S = 200e-12
+SHORT_FALLS_S = RELEASE_S + 55.5 * 23.364e-9
+RINGING_FROM_S = SHORT_FALLS_S + 150e-9
 
 
 # ngspice keeps the first definition of a subcircuit, so a cell that signoff hands over in the
@@ -122,7 +127,10 @@ class LoadedResonator:
         raise resonance.ResonanceError(f"peak not resolved after {FINE_SWEEPS} sweeps")
 
     def ringing(self):
-        """f0 and Q of node B from the free ringing after the input pulse."""
+        """f0 and Q of node B from the free ringing after a release from power-down and the input pulse."""
+        for source, falls in (("vpd", RELEASE_S), ("vshort", SHORT_FALLS_S)):
+            self.ng.command(f"alter @{source}[pulse] = [ {self.supply:g} 0 {falls - EDGE_S / 2:.6g} "
+                            f"{EDGE_S:g} {EDGE_S:g} 1 2 ]")
         signal = self._node_b(RINGING_RUN)
         time = np.real(self.ng.vector("time"))
         keep = time >= RINGING_FROM_S

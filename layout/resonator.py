@@ -410,6 +410,13 @@ def divider():
     return single(*sorted(names, key=lambda n: (int(re.sub(r"\D", "", n[4:])), n)))
 
 
+def bank_gates(kind):
+    """The gates that hold the bank on while SHORT is high, bit by bit."""
+    names = [n for n in DEVICES if "." not in n and DEVICES[n]["model"].startswith("sky130_fd_pr__" + kind)
+             and DEVICES[n]["nets"][0].startswith("BANK")]
+    return single(*sorted(names, key=lambda n: int(n[2:])))
+
+
 # Each Gm cell's source nodes stay inside five rows: input pair and tail on each side of the
 # degeneration resistors, the lower two rows mirrored so that their source tracks face the resistors.
 PAIR = {"pitch": 1.2, "gap": 2.0}
@@ -417,9 +424,11 @@ TAIL = {"pitch": 1.2, "gap": 0.8}
 ROWS = [
     ("res", [("XQ.XR%d" % i, (i - 1) % 4 >= 2) for i in range(1, 15)], False, {}),
     ("nfet", centroid(["XQ.XM3", "XQ.XM1", "XQ.XM2", "XQ.XM4"], 1)
-     + single("XQ.XM8", "XQ.XM10", "XQ.XM12", "XQ.XM14", "XM2", "XM27", "XM28", "XM29", "XM30", "XM31", "XM32"),
+     + single("XQ.XM8", "XQ.XM10", "XQ.XM12", "XQ.XM14", "XM2", "XM27", "XM28", "XM29", "XM30", "XM31", "XM32")
+     + [None] + bank_gates("nfet"),
      False, {}),
-    ("pfet", centroid(["XQ.XM5", "XQ.XM6"], 1) + single("XQ.XM7", "XQ.XM9", "XQ.XM11", "XQ.XM13", "XM1"), False, {}),
+    ("pfet", centroid(["XQ.XM5", "XQ.XM6"], 1) + single("XQ.XM7", "XQ.XM9", "XQ.XM11", "XQ.XM13", "XM1")
+     + [None] + bank_gates("pfet"), False, {}),
     ("pfet", divider(), False, {}),
     ("nfet", both("XM1", "s", 4), True, PAIR),
     ("nfet", centroid(["XGAB.XM3", "XGBA.XM3"]) + [None] + single("XGIN.XM3"), True, TAIL),
@@ -713,6 +722,9 @@ def riser_x(spans, y1, y2, risers):
 
 def route(tracks):
     """Draw the met2 tracks; ports go on to the channel, other nets that span rows get a met3 riser."""
+    # The bank gate lines run from their drivers in the rows to the switches above the array.
+    to_channel = set(PORTS) | {DEVICES[n]["nets"][1] for n in DEVICES if n.startswith("XM")
+                               and DEVICES[n]["nets"][0].startswith("T")}
     by_net = {}
     for net, y, xs in tracks:
         by_net.setdefault(net, []).append((y, xs))
@@ -732,7 +744,7 @@ def route(tracks):
             box(top, "met2", x1, y - 0.15, x2, y + 0.15)
             for x in xs:
                 via1(top, x, y)
-            if net in PORTS:
+            if net in to_channel:
                 exits.append((net, "met2", y, x2))
 
 
