@@ -52,10 +52,17 @@ off is left on the plate, -10 to -40 mV, which the off switch's own leakage remo
 | extracted | ff | 43, 0 | 10.7374 MHz | 10.7386 MHz | +0.011% |
 
 Nothing new sits on a node while the macro runs, so the fix adds no node loss to the Q budget, and
-the gate drivers are static CMOS that draw only leakage. During the wake-up the nodes carry the whole bank, so the
+the gate drivers are static CMOS that draw only leakage. In power-down SHORT is high, and each NOR's
+SHORT-driven PMOS alone stands off VDDA. At minimum length those six devices raised the pd bench's
+analog line at ff from 0.210 uA to 0.311 uA, so they are drawn 0.5 um long, and the line reads
+0.210 uA again. During the wake-up the nodes carry the whole bank, so the
 common-mode loops charge about twice the capacitance, and the nodes still settle well before
 clock 56 at every corner. The taller device rows lengthen the node trunks, which adds 9 to 13 fF
 of extracted wire to each node and lowers f0 at fixed codes by about 0.4%, one FTRIM step or less.
+
+At ss, with FTRIM 13 and the bank on during the wake-up, both nodes stay near VSS for 0.4 us, rise
+with node B overshooting to 1.33 V, and sit within 1 mV of their final common mode from 0.8 us, half
+a microsecond before SHORT falls. At ff node B overshoots to 1.63 V and settles by 0.6 us.
 
 The trim bench prints the f0 of the transient after release as `f0_release_error_pct`, its error
 from 10.7 MHz and the worst over 1.71 V, the corner's supply and 1.89 V, and its shift from the
