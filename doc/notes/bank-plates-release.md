@@ -67,3 +67,15 @@ a microsecond before SHORT falls. At ff node B overshoots to 1.63 V and settles 
 The trim bench prints the f0 of the transient after release as `f0_release_error_pct`, its error
 from 10.7 MHz and the worst over 1.71 V, the corner's supply and 1.89 V, and its shift from the
 ac run as `f0_release_shift_pct`. q_ring comes from the same transient.
+
+Trim bench on the extracted resonator after the fix (`f0_release_shift_pct` is the worst over the
+supplies):
+
+| Corner | FTRIM, QTRIM | f0_error_pct | f0_release_error_pct | f0_release_shift_pct | q | q_ring |
+|---|---|---|---|---|---|---|
+| tt, -40 C | 29, 7 | -0.529 | -0.533 | -0.004 | 105.4 | 104.9 |
+| tt, 27 C | 24, 7 | +0.409 | +0.407 | +0.003 | 156.2 | 154.2 |
+| tt, 85 C | 20, 6 | +0.654 | +0.686 | +0.038 | 100.6 | 99.5 |
+| ss, -40 C | 13, 10 | -0.645 | -0.646 | -0.002 | 129.8 | 129.0 |
+| ff, 85 C | 43, 3 | -0.445 | -0.437 | +0.008 | 95.7 | 94.9 |
+
