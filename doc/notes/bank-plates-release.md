@@ -28,12 +28,12 @@ to 0.85%.
 
 Holding the nodes near their running common mode in power-down was tried first on the schematic:
 four minimum PMOS switches on PDB tied the nodes to a subthreshold stack (one PMOS diode over three
-NMOS diodes), which sat within 50 mV of the running common mode at every corner and supply and
-drew about 20 nA at ff. It cut the shift at tt only from +0.49% to +0.26%. Each Gm cell's load
+NMOS diodes), which sat within about 50 mV of the running common mode at every corner and supply
+and was sized for about 20 nA at ff. It cut the shift at tt only from +0.49% to +0.26%. Each Gm cell's load
 gate is held at VDDA in power-down, so at release the tails come up before the loads, and node A
 fell to VSS 0.3 us after PD fell before its loop pulled it back. The off plates followed it down
-to about -0.33 V, where the off switch conducts in reverse and lets charge onto the plate, and then
-rose with the node to +0.66 V to +0.76 V. Starting from VSS, as the loops were designed to do,
+to about -0.33 V, where the off switch conducts with its drain below VSS and charges the plate, and
+then rose with the node to +0.66 V to +0.76 V. Starting from VSS, as the loops were designed to do,
 avoids that dip, so the hold level was dropped.
 
 ## Fix
@@ -55,9 +55,8 @@ Nothing new sits on a node while the macro runs, so the fix adds no node loss to
 the gate drivers are static CMOS that draw only leakage. In power-down SHORT is high, and each NOR's
 SHORT-driven PMOS alone stands off VDDA. At minimum length those six devices raised the pd bench's
 analog line at ff from 0.210 uA to 0.311 uA, so they are drawn 0.5 um long, and the line reads
-0.210 uA again. During the wake-up the nodes carry the whole bank, so the
-common-mode loops charge about twice the capacitance, and the nodes still settle well before
-clock 56 at every corner. The taller device rows lengthen the node trunks, which adds 9 to 13 fF
+0.210 uA again. During the wake-up the nodes carry the whole bank, so the common-mode loops charge
+about twice the capacitance, and the nodes still settle well before clock 56 at every corner. The taller device rows lengthen the node trunks, which adds 9 to 13 fF
 of extracted wire to each node and lowers f0 at fixed codes by about 0.4%, one FTRIM step or less.
 
 At ss, with FTRIM 13 and the bank on during the wake-up, both nodes stay near VSS for 0.4 us, rise
