@@ -15,8 +15,10 @@ PERIOD_S = 1 / FS_HZ
 EDGE_S = 200e-12
 FIRST_EDGE_S = 5e-9
 DECISION_LAG_S = PERIOD_S / 4
-NODE_V = 1.05
 MAX_STEP_S = 10e-12
+
+# Differential node voltages, each output pair held about VCM. 0.5 V is node A's peak at 0 dBFS.
+NODE_LEVELS_V = (-0.5, 0.0, 0.5)
 
 
 def de_bruijn(order):
@@ -38,12 +40,16 @@ def de_bruijn(order):
     return [1 if bit else -1 for bit in sequence]
 
 
-# Every four-symbol pattern holds isolated symbols and runs of up to four. The opening symbols bring the
-# bias and drivers into their pattern first.
+# The opening symbols bring the bias and drivers into their pattern first. Each node level then gets a
+# settling clock, in which the loads step, and every three-symbol pattern once, so that each pair of
+# previous and present symbol comes twice. The settling clock repeats the cycle's last symbol.
 LEAD_IN = [1, -1, 1, 1, -1, -1]
-PATTERN = LEAD_IN + de_bruijn(4)
+CYCLE = de_bruijn(3)
+SEGMENT = [CYCLE[-1]] + CYCLE
+PATTERN = LEAD_IN + SEGMENT * len(NODE_LEVELS_V)
 FIRST_MEASURED = len(LEAD_IN)
 STOP_S = FIRST_EDGE_S + (len(PATTERN) + 0.5) * PERIOD_S
+LOAD_STEP_LAG_S = PERIOD_S / 4
 
 OUTPUTS = {"a": ("ap", "an"), "b": ("bp", "bn")}
 
@@ -59,6 +65,22 @@ def decision_levels(vddd):
             continue
         points.append((change, points[-1][1]))
         points.append((change + EDGE_S / 2, level))
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+
+
+def segment_start(level_index):
+    """Clock index of the settling clock of one node level."""
+    return FIRST_MEASURED + level_index * len(SEGMENT)
+
+
+def load_swing(sign):
+    """PWL of one output's offset from VCM: half the differential level, stepped inside each settling clock."""
+    first = sign * NODE_LEVELS_V[0] / 2
+    points = [(0.0, first)]
+    for index, level in enumerate(NODE_LEVELS_V[1:], start=1):
+        change = FIRST_EDGE_S + segment_start(index) * PERIOD_S + LOAD_STEP_LAG_S
+        points.append((change, points[-1][1]))
+        points.append((change + EDGE_S, sign * level / 2))
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
@@ -82,6 +104,7 @@ def deck(conditions):
         "Cwire_vbnc VBNC 0 50f",
         "Cwire_vbp VBP 0 150f",
         "Cwire_vbpc VBPC 0 150f",
+        "Cwire_vcm VCM 0 30f",
         "",
         "* clock through 50 ohm and two stages sized as the clock generator's gate and flip-flop tap",
         f"Vclock clock_source 0 pulse(0 {{vddd}} {FIRST_EDGE_S} {EDGE_S} {EDGE_S} {PERIOD_S / 2 - EDGE_S} {PERIOD_S})",
@@ -105,9 +128,10 @@ def deck(conditions):
         "Cdout DOUT 0 70f",
         "Xdac VDDA VDDD 0 Q QB VBN VBNC VBP VBPC PD AP AN BP BN dac",
         "",
-        "* each output into a source at the node's common mode through 1 ohm",
-        *[f"Rload_{name} {name.upper()} load_{name} 1\nVload_{name} load_{name} 0 {NODE_V}"
-          for pair in OUTPUTS.values() for name in pair],
+        "* each output into a node-like source through 1 ohm, stepped over the levels about VCM",
+        *[f"Rload_{name} {name.upper()} load_{name} 1\nVload_{name} load_{name} cm_{name} pwl({load_swing(sign)})\n"
+          f"Ecm_{name} cm_{name} 0 VCM 0 1"
+          for pair in OUTPUTS.values() for name, sign in zip(pair, (1, -1))],
         "",
         ".save v(CLKD) v(Q) v(QB) v(xdac.ca) v(xdac.cb) "
         + " ".join(f"i(vload_{name})" for pair in OUTPUTS.values() for name in pair),
@@ -137,65 +161,121 @@ def simulate(conditions):
     return {name: np.real(values) for name, values in data.items()}
 
 
-def measure(conditions):
-    """Simulate the pattern and return the figures by name."""
-    data = simulate(conditions)
+def clock_windows(conditions, data):
+    """Rising flip-flop clock edges, one for each symbol of the pattern, checked against what Q holds."""
     time_s = data["time"]
     half = conditions.vddd / 2
-
-    # find the clock windows and the symbols that Q holds in them
     edges = dac.crossings(time_s, data["v(clkd)"], half, rising=True)
     edges = edges[edges > FIRST_EDGE_S]
     if edges.size < len(PATTERN):
         raise SystemExit(f"only {edges.size} clock edges for {len(PATTERN)} symbols")
     edges = edges[:len(PATTERN)]
     period = float(np.mean(np.diff(edges)))
-    middle = edges + period / 2
-    symbols = np.where(np.interp(middle, time_s, data["v(q)"]) > half, 1, -1)
+    symbols = np.where(np.interp(edges + period / 2, time_s, data["v(q)"]) > half, 1, -1)
     if not np.array_equal(symbols, PATTERN):
         wrong = int(np.count_nonzero(symbols != np.array(PATTERN)))
         raise SystemExit(f"Q misses the pattern in {wrong} of {len(PATTERN)} clocks")
+    return edges, period
 
+
+def output_current(data, output):
+    """Differential current into one output's node pair."""
+    positive, negative = OUTPUTS[output]
+    return (data[f"i(vload_{positive})"] - data[f"i(vload_{negative})"]) / 2
+
+
+def level_charges(data, edges, period):
+    """Edge charges of each output at each node level, keyed by (output, level)."""
+    results = {}
+    for index, level in enumerate(NODE_LEVELS_V):
+        first = segment_start(index)
+        symbols = PATTERN[first:first + len(SEGMENT)]
+        for output in OUTPUTS:
+            results[output, level] = dac.edge_charges(
+                data["time"], output_current(data, output), edges[first], period, symbols)
+    return results
+
+
+def charge_table(conditions):
+    """Transition charge against the node's differential voltage at this corner.
+
+    Returns one row a node level and output, in the order of NODE_LEVELS_V, each a dict with
+    output ("a" or "b"), node_v (the differential voltage on that output's node pair), rise and
+    fall (what a rising or a falling transition adds to its clock over the steady symbol it ends
+    on, as a share of one symbol, signed), asymmetry (their sum) and unit_c (one symbol's charge).
+    """
+    data = simulate(conditions)
+    edges, period = clock_windows(conditions, data)
+    rows = []
+    for (output, level), result in level_charges(data, edges, period).items():
+        rows.append({
+            "output": output,
+            "node_v": level,
+            "rise": result.rise_excess / result.unit,
+            "fall": result.fall_excess / result.unit,
+            "asymmetry": result.asymmetry,
+            "unit_c": result.unit,
+        })
+    return sorted(rows, key=lambda row: (row["output"], row["node_v"]))
+
+
+def measure(conditions):
+    """Simulate the pattern over the node levels and return the figures by name."""
+    data = simulate(conditions)
+    time_s = data["time"]
+    edges, period = clock_windows(conditions, data)
+    results = level_charges(data, edges, period)
+
+    # print the transition charge against the node voltage
+    print("output  node_v  rise_pct  fall_pct  asymmetry_pct  spread_pct", flush=True)
+    for (output, level), result in sorted(results.items()):
+        print(f"{output.upper():>6}  {level:+6.2f}  {result.rise_excess / result.unit * 100:+8.4f}  "
+              f"{result.fall_excess / result.unit * 100:+8.4f}  {result.asymmetry * 100:+13.4f}  "
+              f"{result.spread * 100:10.4f}", flush=True)
+
+    # judge each output at its worst node level
     figures = {}
-    delays = {"rise": [], "fall": []}
-    start = edges[FIRST_MEASURED]
-    measured = symbols[FIRST_MEASURED:]
-    window = time_s >= start
-    for output, (positive, negative) in OUTPUTS.items():
-        # differential current into the node pair
-        current = (data[f"i(vload_{positive})"] - data[f"i(vload_{negative})"]) / 2
-        result = dac.edge_charges(time_s, current, start, period, measured)
-        print(f"output {output.upper()}: {result.counts[0]} +1 after +1, {result.counts[1]} -1 after -1, "
-              f"{result.counts[2]} rises, {result.counts[3]} falls", flush=True)
-        figures[f"dac_{output}_plus_fc"] = result.plus * 1e15
-        figures[f"dac_{output}_minus_fc"] = abs(result.minus) * 1e15
-        figures[f"dac_{output}_rise_fc"] = result.rise * 1e15
-        figures[f"dac_{output}_fall_fc"] = abs(result.fall) * 1e15
-        figures[f"dac_{output}_rise_excess_fc"] = result.rise_excess * 1e15
-        figures[f"dac_{output}_fall_excess_fc"] = result.fall_excess * 1e15
-        figures[f"dac_{output}_offset_pct"] = result.offset / result.unit * 100
-        figures[f"dac_{output}_spread_pct"] = result.spread * 100
-        figures[f"dac_{output}_unit_ua"] = result.unit / period * 1e6
-        figures[f"dac_{output}_asymmetry_signed_pct"] = result.asymmetry * 100
-        figures[f"dac_{output}_asymmetry_pct"] = abs(result.asymmetry) * 100
+    for output in OUTPUTS:
+        mine = {level: results[output, level] for level in NODE_LEVELS_V}
+        worst = max(NODE_LEVELS_V, key=lambda level: abs(mine[level].asymmetry))
+        middle = mine[0.0]
+        figures[f"dac_{output}_unit_ua"] = middle.unit / period * 1e6
+        figures[f"dac_{output}_rise_excess_fc"] = middle.rise_excess * 1e15
+        figures[f"dac_{output}_fall_excess_fc"] = middle.fall_excess * 1e15
+        figures[f"dac_{output}_offset_pct"] = middle.offset / middle.unit * 100
+        figures[f"dac_{output}_spread_pct"] = max(result.spread for result in mine.values()) * 100
+        figures[f"dac_{output}_asymmetry_zero_pct"] = middle.asymmetry * 100
+        figures[f"dac_{output}_asymmetry_signed_pct"] = mine[worst].asymmetry * 100
+        figures[f"dac_{output}_asymmetry_worst_node_v"] = worst
+        figures[f"dac_{output}_asymmetry_pct"] = abs(mine[worst].asymmetry) * 100
+        span = mine[NODE_LEVELS_V[-1]].asymmetry - mine[NODE_LEVELS_V[0]].asymmetry
+        figures[f"dac_{output}_asymmetry_slope_pct_per_v"] = span / (NODE_LEVELS_V[-1] - NODE_LEVELS_V[0]) * 100
+    figures["symbol_asymmetry_pct"] = max(figures["dac_a_asymmetry_pct"], figures["dac_b_asymmetry_pct"])
 
-        # switching instants: the differential current's zero crossings after each edge
+    # switching instants: the differential current's zero crossings after each edge
+    start = edges[FIRST_MEASURED]
+    window = time_s >= start
+    delays = {"rise": [], "fall": []}
+    for output in OUTPUTS:
+        current = output_current(data, output)
         for direction, rising in (("rise", True), ("fall", False)):
             for instant in dac.crossings(time_s[window], current[window], 0.0, rising):
                 edge = edges[edges < instant].max()
                 delays[direction].append(instant - edge)
-
-    # summarise both outputs and the tail nodes
-    figures["symbol_asymmetry_pct"] = max(figures["dac_a_asymmetry_pct"], figures["dac_b_asymmetry_pct"])
     for direction, values in delays.items():
         if len(values) < 4:
             raise SystemExit(f"only {len(values)} {direction} crossings of the output current")
         figures[f"delay_{direction}_ns"] = float(np.mean(values)) * 1e9
     figures["delay_ns"] = (figures["delay_rise_ns"] + figures["delay_fall_ns"]) / 2
     figures["delay_skew_ps"] = abs(figures["delay_rise_ns"] - figures["delay_fall_ns"]) * 1e3
+
+    # tail nodes at rest and their dip
+    middle = edges + period / 2
     tails = np.concatenate([data["v(xdac.ca)"][window], data["v(xdac.cb)"][window]])
-    quiet = np.concatenate([np.interp(middle[FIRST_MEASURED:], time_s, data[name]) for name in ("v(xdac.ca)", "v(xdac.cb)")])
+    quiet = np.concatenate([np.interp(middle[FIRST_MEASURED:], time_s, data[name])
+                            for name in ("v(xdac.ca)", "v(xdac.cb)")])
     figures["tail_rest_v"] = float(np.min(quiet))
+    figures["tail_rest_max_v"] = float(np.max(quiet))
     figures["tail_min_v"] = float(np.min(tails))
     figures["tail_dip_mv"] = (float(np.max(quiet)) - float(np.min(tails))) * 1e3
     return figures
@@ -203,7 +283,8 @@ def measure(conditions):
 
 def main():
     conditions = Conditions()
-    print(f"DAC symbols at {conditions}: {len(PATTERN)} clocks, outputs held at {NODE_V} V", flush=True)
+    levels = ", ".join(f"{level:+g}" for level in NODE_LEVELS_V)
+    print(f"DAC symbols at {conditions}: {len(PATTERN)} clocks, node pairs at {levels} V about VCM", flush=True)
     figures = measure(conditions)
     for name, value in figures.items():
         if not np.isfinite(value):
