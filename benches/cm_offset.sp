@@ -12,7 +12,7 @@ VGND VSS 0 0
 VPD PD 0 0
 VPDB PDB VDDD 0
 IREF VDDA IBIAS 10u
-XBIAS VDDA VSS PD IBIAS VBN VBNC VBT VBP VBPC VCM bias
+XBIAS VDDA VSS PD IBIAS VBN VBNC VBT VBP VBPC VBPD VCM bias
 
 * input through 200 ohm a side, 1.0 V common mode
 VINP vinp_src 0 1.0

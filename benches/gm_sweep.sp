@@ -8,7 +8,7 @@ RSUP vsup VDDA 1
 VGND VSS 0 0
 VPD PD 0 0
 IREF VDDA IBIAS 10u
-XBIAS VDDA VSS PD IBIAS VBN VBNC VBT VBP VBPC VCM bias
+XBIAS VDDA VSS PD IBIAS VBN VBNC VBT VBP VBPC VBPD VCM bias
 XINV PDB PD VDDA VSS inverter_bench
 
 * input through 200 ohm a side, at the common mode that the cell's own loop gives its output, as in the gyrator
@@ -59,11 +59,11 @@ let iout = i(VOUT)
 wrdata gm_curve.txt iout
 let g = deriv(iout)
 meas dc gsmall find g at=0
-meas dc ipos find iout at=0.46
-meas dc ineg find iout at=-0.46
+meas dc ipos find iout at=0.5
+meas dc ineg find iout at=-0.5
 meas dc tail find @m.xdut.xm3.msky130_fd_pr__nfet_01v8[id] at=0
 let gm_us = gsmall*1e6
-let chord_ratio = (ipos-ineg)/0.92/gsmall
+let chord_ratio = (ipos-ineg)/1.0/gsmall
 let tail_ua = tail*1e6
 print gm_us chord_ratio tail_ua
 .endc

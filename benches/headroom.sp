@@ -27,16 +27,17 @@ Vin INP NODE 0
 Ein NODE INN INP NODE 1
 
 * bias, one Gm cell with its degeneration and both DAC outputs on the node pair
-Xbias VDDA_BIAS 0 PD IBIAS VBN VBNC VBT VBP VBPC VCM bias
+Xbias VDDA_BIAS 0 PD IBIAS VBN VBNC VBT VBP VBPC VBPD VCM bias
 Xgm VDDA 0 PDB INP INN OUTP OUTN OUTP OUTN SP SN VBT VBPC VCM gm_cell
 XR1 SP SN 0 sky130_fd_pr__res_high_po_0p69 l=68
 XR2 SP SN 0 sky130_fd_pr__res_high_po_0p69 l=68
 XR3 SP SN 0 sky130_fd_pr__res_high_po_0p69 l=68
 XR4 SP SN 0 sky130_fd_pr__res_high_po_0p69 l=68
-Xdac VDDA VDDD 0 Q QB VBN VBNC VBP VBPC PD OUTP OUTN OUTP OUTN dac
+Xdac VDDA VDDD 0 Q QB VBN VBNC VBP VBPD PD OUTP OUTN OUTP OUTN dac
 Cwire_vbt VBT 0 150f
 Cwire_vbp VBP 0 150f
 Cwire_vbpc VBPC 0 150f
+Cwire_vbpd VBPD 0 150f
 Cwire_vcm VCM 0 130f
 
 * Start-up copy: reference through a kit PMOS mirror, PD released at 100 ns, the node pair shorted
@@ -52,16 +53,17 @@ Rpd_s pd_s_source PD_S 50
 Xpdb_p PDB_S PD_S VDDA_S VDDA_S sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpdb_n PDB_S PD_S 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xhold NODE_S PD_S 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbias_s VDDA_S 0 PD_S IBIAS_S VBN_S VBNC_S VBT_S VBP_S VBPC_S VCM_S bias
+Xbias_s VDDA_S 0 PD_S IBIAS_S VBN_S VBNC_S VBT_S VBP_S VBPC_S VBPD_S VCM_S bias
 Xgm_s VDDA_S 0 PDB_S NODE_S NODE_S NODE_S NODE_S NODE_S NODE_S SP_S SN_S VBT_S VBPC_S VCM_S gm_cell
 XR5 SP_S SN_S 0 sky130_fd_pr__res_high_po_0p69 l=68
 XR6 SP_S SN_S 0 sky130_fd_pr__res_high_po_0p69 l=68
 XR7 SP_S SN_S 0 sky130_fd_pr__res_high_po_0p69 l=68
 XR8 SP_S SN_S 0 sky130_fd_pr__res_high_po_0p69 l=68
-Xdac_s VDDA_S VDDD 0 Q QB VBN_S VBNC_S VBP_S VBPC_S PD_S NODE_S NODE_S NODE_S NODE_S dac
+Xdac_s VDDA_S VDDD 0 Q QB VBN_S VBNC_S VBP_S VBPD_S PD_S NODE_S NODE_S NODE_S NODE_S dac
 Cwire_vbt_s VBT_S 0 150f
 Cwire_vbp_s VBP_S 0 150f
 Cwire_vbpc_s VBPC_S 0 150f
+Cwire_vbpd_s VBPD_S 0 150f
 Cwire_vcm_s VCM_S 0 130f
 
 .control
@@ -94,7 +96,7 @@ end
 echo "operating point done"
 print dac_unit_min_ua dac_unit_max_ua vcm_ratio node_cm_v ibias_v bias_ua gm_tail_ua cmfb_tail_ua tail_reference_offset_mv
 
-* headroom over the node swing, 0.23 V a side on the inputs and the outputs
+* headroom over the node swing, 0.25 V a side on the inputs and the outputs (0 dBFS on node A)
 foreach device xgm.xm3.$nfet xgm.xm4.$nfet xgm.xm11.$nfet xgm.xm12.$nfet xgm.xm15.$nfet xgm.xm16.$nfet xgm.xm7.$pfet xgm.xm8.$pfet xgm.xm18.$pfet
   save @m.$device$vds @m.$device$vdsat
 end
@@ -107,7 +109,7 @@ end
 foreach device xbias.xm4.$nfet xbias.xm5.$nfet xbias.xm6.$nfet xbias.xm7.$nfet xbias.xm10.$nfet xbias.xm14.$nfet xbias.xm15.$nfet xbias.xm8.$pfet xbias.xm9.$pfet xbias.xm12.$pfet xbias.xm13.$pfet xbias.xm16.$pfet xbias.xm17.$pfet
   save @m.$device$vds @m.$device$vdsat
 end
-dc Vout -0.23 0.23 0.0575 Vin -0.23 0.23 0.0575
+dc Vout -0.25 0.25 0.0625 Vin -0.25 0.25 0.0625
 let headroom_gm_tail_mv = 1e4
 foreach device xgm.xm3.$nfet xgm.xm4.$nfet xgm.xm11.$nfet xgm.xm12.$nfet xgm.xm15.$nfet xgm.xm16.$nfet
   let margin = -1e6

@@ -38,10 +38,10 @@ Vqtrim2 QTRIM2 0 {vddd*(floor(qtrim/4)-2*floor(qtrim/8))}
 Vqtrim3 QTRIM3 0 {vddd*(floor(qtrim/8)-2*floor(qtrim/16))}
 
 * resonator, DAC outputs and comparator input as in the top level
-Xbias VDDA 0 PD IBIAS VBN VBNC VBT VBP VBPC VCM bias
+Xbias VDDA 0 PD IBIAS VBN VBNC VBT VBP VBPC VBPD VCM bias
 Xresonator VDDA 0 PD SHORT VINP VINN AP AN BP BN AP AN BP BN FTRIM0 FTRIM1 FTRIM2 FTRIM3 FTRIM4 FTRIM5
 + QTRIM0 QTRIM1 QTRIM2 QTRIM3 VBT VBP VBPC VCM resonator
-Xdac VDDA VDDD 0 Q QB VBN VBNC VBP VBPC PD AP AN BP BN dac
+Xdac VDDA VDDD 0 Q QB VBN VBNC VBP VBPD PD AP AN BP BN dac
 Xcomparator VDDD 0 BP BN CLOCK PD DECISION DECISIONB comparator
 Cwire_ap AP 0 20f
 Cwire_an AN 0 20f

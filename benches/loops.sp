@@ -29,10 +29,10 @@ Vftrim4 FTRIM4 0 0
 Vftrim5 FTRIM5 0 0
 
 * resonator with its sense ports split from the nodes, and the blocks that load the nodes
-Xbias VDDA 0 PD IBIAS VBN VBNC VBT VBP VBPC VCM bias
+Xbias VDDA 0 PD IBIAS VBN VBNC VBT VBP VBPC VBPD VCM bias
 Xresonator VDDA 0 PD SHORT VINP VINN AP AN BP BN SAP SAN SBP SBN FTRIM0 FTRIM1 FTRIM2 FTRIM3 FTRIM4 FTRIM5
 + 0 0 0 0 VBT VBP VBPC VCM resonator
-Xdac VDDA VDDD 0 Q QB VBN VBNC VBP VBPC PD AP AN BP BN dac
+Xdac VDDA VDDD 0 Q QB VBN VBNC VBP VBPD PD AP AN BP BN dac
 Xcomparator VDDD 0 BP BN CLOCK PD DECISION DECISIONB comparator
 Cwire_ap AP 0 20f
 Cwire_an AN 0 20f

@@ -9,11 +9,11 @@
 
 * one loop filter path with its loads, mid trim codes and native Q
 .subckt symbol_path VDDA VDDD Q QB BP BN
-Xbias VDDA 0 0 IBIAS VBN VBNC VBT VBP VBPC VCM bias
+Xbias VDDA 0 0 IBIAS VBN VBNC VBT VBP VBPC VBPD VCM bias
 Iref VDDA IBIAS 10u
 Vin VIN 0 1.0
 Xresonator VDDA 0 0 0 VIN VIN AP AN BP BN AP AN BP BN 0 0 0 0 0 VDDD 0 0 0 0 VBT VBP VBPC VCM resonator
-Xdac VDDA VDDD 0 Q QB VBN VBNC VBP VBPC 0 AP AN BP BN dac
+Xdac VDDA VDDD 0 Q QB VBN VBNC VBP VBPD 0 AP AN BP BN dac
 Xcomparator VDDD 0 BP BN 0 0 DECISION DECISIONB comparator
 Cwire_ap AP 0 20f
 Cwire_an AN 0 20f

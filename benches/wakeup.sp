@@ -16,13 +16,13 @@ Rinp VIN VINP 200
 Rinn VIN VINN 200
 
 * macro wired as the top level, at mid trim codes
-Xbias VDDA 0 PD IBIAS VBN VBNC VBT VBP VBPC VCM bias
+Xbias VDDA 0 PD IBIAS VBN VBNC VBT VBP VBPC VBPD VCM bias
 Xclock VDDD 0 CLK PD CLKC CLKD CLKS clkgen
 Xsequencer VDDD 0 CLKS PD SHORT VALID sequencer
 Xresonator VDDR 0 PD SHORT VINP VINN AP AN BP BN AP AN BP BN 0 0 0 0 0 VDDD 0 0 0 0 VBT VBP VBPC VCM resonator
 Xcomparator VDDD 0 BP BN CLKC PD DECISION DECISIONB comparator
 Xdelay VDDD 0 DECISION CLKD PD Q QB DOUT dff
-Xdac VDDA VDDD 0 Q QB VBN VBNC VBP VBPC PD AP AN BP BN dac
+Xdac VDDA VDDD 0 Q QB VBN VBNC VBP VBPD PD AP AN BP BN dac
 Cwire_ap AP 0 20f
 Cwire_an AN 0 20f
 Cwire_bp BP 0 30f
@@ -30,6 +30,7 @@ Cwire_bn BN 0 30f
 Cwire_vbt VBT 0 50f
 Cwire_vbp VBP 0 50f
 Cwire_vbpc VBPC 0 50f
+Cwire_vbpd VBPD 0 50f
 Cwire_vcm VCM 0 30f
 Cwire_vbn VBN 0 50f
 Cwire_vbnc VBNC 0 50f

@@ -1,5 +1,5 @@
 * Two-output current-steering DAC
-.subckt dac VDDA VDDD VSS Q QB VBN VBNC VBP VBPC PD AP AN BP BN
+.subckt dac VDDA VDDD VSS Q QB VBN VBNC VBP VBPD PD AP AN BP BN
 
 * balance the flip-flop's outputs
 * Q drives the flip-flop's own QB and DOUT inverters, so QB is loaded up to match. With equal
@@ -55,9 +55,9 @@ XMA6 AN gn ca VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=
 
 * half-current sources of output A
 XMA7 pa1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bias unit
-XMA8 AP VBPC pa1 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
+XMA8 AP VBPD pa1 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
 XMA9 pa2 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bias unit
-XMA10 AN VBPC pa2 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
+XMA10 AN VBPD pa2 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
 
 * tail of output B
 XMB1 sb1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
@@ -71,7 +71,7 @@ XMB6 BN gn cb VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=
 
 * half-current sources of output B
 XMB7 pb1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bias unit
-XMB8 BP VBPC pb1 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
+XMB8 BP VBPD pb1 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
 XMB9 pb2 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bias unit
-XMB10 BN VBPC pb2 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
+XMB10 BN VBPD pb2 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
 .ends

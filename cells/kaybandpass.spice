@@ -12,7 +12,7 @@
 + QTRIM0 QTRIM1 QTRIM2 QTRIM3 DOUT VALID
 
 * bias and clocks
-Xbias VDDA VSS PD IBIAS VBN VBNC VBT VBP VBPC VCM bias
+Xbias VDDA VSS PD IBIAS VBN VBNC VBT VBP VBPC VBPD VCM bias
 Xclock VDDD VSS CLK PD CLKC CLKD CLKS clkgen
 Xsequencer VDDD VSS CLKS PD SHORT VALID sequencer
 
@@ -24,7 +24,7 @@ Xresonator VDDA VSS PD SHORT VINP VINN AP AN BP BN AP AN BP BN FTRIM0 FTRIM1 FTR
 * quantizer, delay and feedback
 Xcomparator VDDD VSS BP BN CLKC PD DECISION DECISIONB comparator
 Xdelay VDDD VSS DECISION CLKD PD Q QB DOUT dff
-Xdac VDDA VDDD VSS Q QB VBN VBNC VBP VBPC PD AP AN BP BN dac
+Xdac VDDA VDDD VSS Q QB VBN VBNC VBP VBPD PD AP AN BP BN dac
 
 * routing between blocks
 Cwire_ap AP VSS 20f $ estimated wire
@@ -36,6 +36,7 @@ Cwire_vbnc VBNC VSS 50f $ estimated wire
 Cwire_vbt VBT VSS 50f $ estimated wire
 Cwire_vbp VBP VSS 50f $ estimated wire
 Cwire_vbpc VBPC VSS 50f $ estimated wire
+Cwire_vbpd VBPD VSS 50f $ estimated wire
 Cwire_vcm VCM VSS 30f $ estimated wire
 Cwire_short SHORT VSS 30f $ estimated wire
 Cwire_clkc CLKC VSS 15f $ estimated wire
