@@ -46,18 +46,25 @@ def de_bruijn(order):
 LEAD_IN = [1, -1, 1, 1, -1, -1]
 CYCLE = de_bruijn(3)
 SEGMENT = [CYCLE[-1]] + CYCLE
-PATTERN = LEAD_IN + SEGMENT * len(NODE_LEVELS_V)
 FIRST_MEASURED = len(LEAD_IN)
-STOP_S = FIRST_EDGE_S + (len(PATTERN) + 0.5) * PERIOD_S
 LOAD_STEP_LAG_S = PERIOD_S / 4
+
+
+def pattern(levels):
+    """Symbols of a run over these node levels."""
+    return LEAD_IN + SEGMENT * len(levels)
+
+
+# The loop model's block run holds the nodes at VCM, so no load step lands in its windows
+PATTERN = pattern((0.0,))
 
 OUTPUTS = {"a": ("ap", "an"), "b": ("bp", "bn")}
 
 
-def decision_levels(vddd):
+def decision_levels(vddd, symbols):
     """PWL input of the latch inverter, which sets up the decision for clock k a quarter clock after edge k - 1."""
-    points = [(0.0, 0.0 if PATTERN[0] > 0 else vddd)]
-    for index, symbol in enumerate(PATTERN):
+    points = [(0.0, 0.0 if symbols[0] > 0 else vddd)]
+    for index, symbol in enumerate(symbols):
         level = 0.0 if symbol > 0 else vddd
         change = FIRST_EDGE_S + (index - 1) * PERIOD_S + DECISION_LAG_S
         if change <= points[-1][0]:
@@ -73,18 +80,19 @@ def segment_start(level_index):
     return FIRST_MEASURED + level_index * len(SEGMENT)
 
 
-def load_swing(sign):
+def load_swing(sign, levels):
     """PWL of one output's offset from VCM: half the differential level, stepped inside each settling clock."""
-    first = sign * NODE_LEVELS_V[0] / 2
-    points = [(0.0, first)]
-    for index, level in enumerate(NODE_LEVELS_V[1:], start=1):
+    points = [(0.0, sign * levels[0] / 2)]
+    for index, level in enumerate(levels[1:], start=1):
         change = FIRST_EDGE_S + segment_start(index) * PERIOD_S + LOAD_STEP_LAG_S
         points.append((change, points[-1][1]))
         points.append((change + EDGE_S, sign * level / 2))
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
-def deck(conditions):
+def deck(conditions, levels):
+    symbols = pattern(levels)
+    stop = FIRST_EDGE_S + (len(symbols) + 0.5) * PERIOD_S
     return "\n".join([
         "* DAC symbol charge",
         f'.include "{conditions.header}"',
@@ -117,7 +125,7 @@ def deck(conditions):
         "Cwire_clkd CLKD 0 15f",
         "",
         "* decision through an inverter, as from the comparator's latch",
-        f"Vdecision decision_source 0 pwl({decision_levels(conditions.vddd)})",
+        f"Vdecision decision_source 0 pwl({decision_levels(conditions.vddd, symbols)})",
         "Xlatch_n D decision_source 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ latch output",
         "Xlatch_p D decision_source VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch output",
         "Cwire_decision D 0 5f",
@@ -130,13 +138,13 @@ def deck(conditions):
         "Xdac VDDA VDDD 0 Q QB VBN VBNC VBP VBPD PD AP AN BP BN dac",
         "",
         "* each output into a node-like source through 1 ohm, stepped over the levels about VCM",
-        *[f"Rload_{name} {name.upper()} load_{name} 1\nVload_{name} load_{name} cm_{name} pwl({load_swing(sign)})\n"
+        *[f"Rload_{name} {name.upper()} load_{name} 1\nVload_{name} load_{name} cm_{name} pwl({load_swing(sign, levels)})\n"
           f"Ecm_{name} cm_{name} 0 VCM 0 1"
           for pair in OUTPUTS.values() for name, sign in zip(pair, (1, -1))],
         "",
         ".save v(CLKD) v(Q) v(QB) v(xdac.ca) v(xdac.cb) "
         + " ".join(f"i(vload_{name})" for pair in OUTPUTS.values() for name in pair),
-        f".tran 5p {STOP_S:.6e} 0 {MAX_STEP_S}",
+        f".tran 5p {stop:.6e} 0 {MAX_STEP_S}",
         ".control",
         "run",
         "write dac.raw",
@@ -145,10 +153,11 @@ def deck(conditions):
     ])
 
 
-def simulate(conditions):
+def simulate(conditions, levels=(0.0,)):
+    """Run the pattern of these node levels and return the saved vectors."""
     folder = conditions.folder
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    (folder / "dac.sp").write_text(deck(conditions) + "\n")
+    (folder / "dac.sp").write_text(deck(conditions, levels) + "\n")
     start = time.time()
     with open(folder / "dac.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "dac.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -162,20 +171,20 @@ def simulate(conditions):
     return {name: np.real(values) for name, values in data.items()}
 
 
-def clock_windows(conditions, data):
+def clock_windows(conditions, data, symbols_expected):
     """Rising flip-flop clock edges, one for each symbol of the pattern, checked against what Q holds."""
     time_s = data["time"]
     half = conditions.vddd / 2
     edges = dac.crossings(time_s, data["v(clkd)"], half, rising=True)
     edges = edges[edges > FIRST_EDGE_S]
-    if edges.size < len(PATTERN):
-        raise SystemExit(f"only {edges.size} clock edges for {len(PATTERN)} symbols")
-    edges = edges[:len(PATTERN)]
+    if edges.size < len(symbols_expected):
+        raise SystemExit(f"only {edges.size} clock edges for {len(symbols_expected)} symbols")
+    edges = edges[:len(symbols_expected)]
     period = float(np.mean(np.diff(edges)))
     symbols = np.where(np.interp(edges + period / 2, time_s, data["v(q)"]) > half, 1, -1)
-    if not np.array_equal(symbols, PATTERN):
-        wrong = int(np.count_nonzero(symbols != np.array(PATTERN)))
-        raise SystemExit(f"Q misses the pattern in {wrong} of {len(PATTERN)} clocks")
+    if not np.array_equal(symbols, symbols_expected):
+        wrong = int(np.count_nonzero(symbols != np.array(symbols_expected)))
+        raise SystemExit(f"Q misses the pattern in {wrong} of {len(symbols_expected)} clocks")
     return edges, period
 
 
@@ -185,12 +194,12 @@ def output_current(data, output):
     return (data[f"i(vload_{positive})"] - data[f"i(vload_{negative})"]) / 2
 
 
-def level_charges(data, edges, period):
+def level_charges(data, edges, period, levels):
     """Edge charges of each output at each node level, keyed by (output, level)."""
     results = {}
-    for index, level in enumerate(NODE_LEVELS_V):
+    for index, level in enumerate(levels):
         first = segment_start(index)
-        symbols = PATTERN[first:first + len(SEGMENT)]
+        symbols = pattern(levels)[first:first + len(SEGMENT)]
         for output in OUTPUTS:
             results[output, level] = dac.edge_charges(
                 data["time"], output_current(data, output), edges[first], period, symbols)
@@ -205,10 +214,10 @@ def charge_table(conditions):
     fall (what a rising or a falling transition adds to its clock over the steady symbol it ends
     on, as a share of one symbol, signed), asymmetry (their sum) and unit_c (one symbol's charge).
     """
-    data = simulate(conditions)
-    edges, period = clock_windows(conditions, data)
+    data = simulate(conditions, NODE_LEVELS_V)
+    edges, period = clock_windows(conditions, data, pattern(NODE_LEVELS_V))
     rows = []
-    for (output, level), result in level_charges(data, edges, period).items():
+    for (output, level), result in level_charges(data, edges, period, NODE_LEVELS_V).items():
         rows.append({
             "output": output,
             "node_v": level,
@@ -222,10 +231,10 @@ def charge_table(conditions):
 
 def measure(conditions):
     """Simulate the pattern over the node levels and return the figures by name."""
-    data = simulate(conditions)
+    data = simulate(conditions, NODE_LEVELS_V)
     time_s = data["time"]
-    edges, period = clock_windows(conditions, data)
-    results = level_charges(data, edges, period)
+    edges, period = clock_windows(conditions, data, pattern(NODE_LEVELS_V))
+    results = level_charges(data, edges, period, NODE_LEVELS_V)
 
     # print the transition charge against the node voltage
     print("output  node_v  rise_pct  fall_pct  asymmetry_pct  spread_pct", flush=True)
@@ -285,7 +294,8 @@ def measure(conditions):
 def main():
     conditions = Conditions()
     levels = ", ".join(f"{level:+g}" for level in NODE_LEVELS_V)
-    print(f"DAC symbols at {conditions}: {len(PATTERN)} clocks, node pairs at {levels} V about VCM", flush=True)
+    print(f"DAC symbols at {conditions}: {len(pattern(NODE_LEVELS_V))} clocks, node pairs at {levels} V about VCM",
+          flush=True)
     figures = measure(conditions)
     for name, value in figures.items():
         if not np.isfinite(value):

@@ -1,7 +1,7 @@
 # DAC symbols carried unequal charge
 
-The dac bench drives the DAC from the TSPC flip-flop and holds each output at 1.05 V through
-1 ohm. With the first cut's rail-to-rail switch drive, a rising transition carried 0.86% of a
+The dac bench drives the DAC from the TSPC flip-flop and loads each output through 1 ohm. The
+sizings below up to the mismatch attempts were judged with every output held at 1.05 V. With the first cut's rail-to-rail switch drive, a rising transition carried 0.86% of a
 symbol more delay than a falling one at tt (1.08% at ss, 0.60% at ff), and the tail node fell
 from 0.88 V to 0.39 V at every rising transition. Two causes were found. The switch gates
 crossed near mid-rail, where both switches are off, and the tail node discharged by a different
@@ -19,6 +19,33 @@ path, and a slow NMOS stack in the fall path (XU3 and XU4, 1 um) makes up for it
 dips by 81 to 93 mV, and the asymmetry is 0.031%, 0.024% and 0.043% at tt, ss and ff. The delay
 from the flip-flop's clock edge to the DAC's switching is 0.37 ns at tt (0.48 ns at ss, 0.31 ns
 at ff).
+
+## Switches over the node swing
+
+With the switch gates at VDDD the on switch sat in triode, so the tail node followed the node it
+steered into. Every transition then moved the tail node by the difference of the two nodes, and
+the charge that each transition left behind grew with the node voltage: with AP at 1.25 V and AN at
+0.85 V output A's two transitions together left -0.50% of a symbol, against -0.054% at equal loads.
+Switched by a bit stream, a charge in proportion to the node voltage mixes the input to its image
+about f0. The bench held every output at 1.05 V and could not see it.
+
+The gates now rise to VH instead of VDDD. VH is the gate-source voltage of a replica switch (XH3,
+half a switch at half its current) above a share of VDDA set by a resistor string (XH2, XH4), so
+the tail node sits near 0.55 of VDDA less a switch's gate drop: 0.41 V at ss, 0.48 V at tt and
+0.54 V at ff. The share tracks the node's common mode, which follows VCM, and the replica takes
+the switch's threshold out over the corners. At the node trough of a 0 dBFS input the on switch
+keeps more than 0.2 V of VDS - VDSAT, and the tail cascodes more than 0.1 V. The string draws about
+10 uA and opens in power-down. VL is unchanged, 0.3 to 0.45 V above the tail node.
+
+A switch of 2 by 0.15 um, even in saturation, moved the tail node by 29 mV over the swing through
+its drain-induced barrier lowering, which left 0.28% of a symbol per volt of node voltage. At 3 by
+0.25 um the tail node moves by 7 to 8 mV, and the slope is 0.09 to 0.13% per volt.
+
+The dac bench now drives each output pair through 1 ohm from sources at VCM plus and minus half a
+differential level of -0.5, 0 and +0.5 V, steps the level in a settling clock, and plays every
+three-symbol pattern at each level. symbol_asymmetry_pct is the worst output at the worst level.
+The bench prints the charge of each transition against the node voltage, and charge_table()
+returns it for the loop model.
 
 ## Mismatch
 
@@ -64,7 +91,30 @@ A larger slow stack at the same strength (XU3 and XU4 2.2 um by 0.3 um) with the
 doubled again (XM8 and XM9 2 um) left the shared part unchanged in four samples, within about 0.06%
 of its nominal figure, and moved the nominal balance to +0.34% at tt, so it was not kept.
 
-Meeting 0.1% in every sample needs both parts cut. The per-output part needs less capacitance on
-the tail node for the same switch matching, or a tail node that does not move between the symbols.
-The shared part has not yet been traced to single devices, and a run that follows each node of the
-edge path in a few samples, as was done for the first cut, should come first.
+The fifth sizing is the one described under the node swing: gates at VH from the replica string,
+switches of 3 by 0.25 um, and the slow stack (XU3 and XU4) widened from 1 to 1.3 um, because the
+lower gate level moved the balance at the middle level to +0.115% at tt. It is judged with the
+swing, at the worst of -0.5, 0 and +0.5 V differential.
+
+| Run | At -0.5 V | At 0 V | At +0.5 V | symbol_asymmetry_pct |
+|---|---|---|---|---|
+| tt | +0.018% | -0.026% | -0.071% | 0.071% |
+| ss | +0.059% | -0.004% | -0.071% | 0.071% |
+| ff | +0.093% | +0.044% | -0.006% | 0.092% |
+| ss, -40 C, 1.71 V, rc low | +0.106% | +0.046% | -0.022% | 0.106% (crossing, missed) |
+| ff, 85 C, 1.71 V, rc high | +0.085% | +0.034% | -0.020% | 0.085% (crossing) |
+| 30 samples at tt | | | | 0.063% to 0.213%, 24 over 0.1% |
+
+The figures are output A's. Output B reads the same at the corners. In the 30 samples the balance
+at the middle level has a sigma of 0.062% on output A and 0.058% on output B, as in the fourth
+sizing, and the slope over the swing stays at -0.090% per volt with a sigma of 0.003% per volt.
+The swing adds about 0.045% to every sample, so the mismatch row is missed by more than before.
+Each run of the bench took 70 to 80 s of one core.
+
+Meeting 0.1% in every sample needs both mismatch parts cut, and the slope over the swing with them.
+The per-output part needs less capacitance on the tail node for the same switch matching, or a
+tail node that does not move between the symbols. The shared part has not yet been traced to single
+devices, and a run that follows each node of the edge path in a few samples, as was done for the
+first cut, should come first. The balance at the middle level also moves with the capacitor corner
+(+0.046% at ss with rc low against -0.004% with rc high). One candidate is the MIM load on QB,
+whose capacitance follows that corner while the gate load on Q does not. It has not been checked.
