@@ -19,38 +19,40 @@ reference they mirror. VBPC serves only the Gm and Q cells and is unchanged. VBP
 power-down clamp (XM27). The diode width splits the room above the node peak at the crossing
 evenly between the PMOS units and their cascodes.
 
-| Corner | DAC units (mV) | DAC cascodes (mV) | headroom_mv | Limiting device |
-|---|---|---|---|---|
-| tt | 31 | 128 | 31.3 | DAC PMOS unit |
-| ss | 18 | 183 | 5.8 | Gm tail |
-| ff | 44 | 100 | 43.8 | DAC PMOS unit |
-| ff, 85 C, 1.71 V, rc high | 41 | 36 | 9.0 | Gm cascode (XM7) |
-| ss, -40 C, 1.71 V, rc low | 18 | 180 | 18.0 | DAC PMOS unit |
+| Corner | DAC units (mV) | DAC cascodes (mV) | Limiting device |
+|---|---|---|---|
+| tt | 31 | 128 | DAC PMOS unit |
+| ss | 18 | 183 | DAC PMOS unit |
+| ff | 44 | 100 | DAC PMOS unit |
+| ff, 85 C, 1.71 V, rc high | 41 | 36 | Gm cascode (XM7), 6 mV |
+| ss, -40 C, 1.71 V, rc low | 18 | 180 | DAC PMOS unit |
 
-The unit and cascode columns are the least VDS - VDSAT over the 0.25 V swing from a scratch copy
-of the headroom deck. The headroom_mv column comes from the headroom bench (schematic, no
-resonator in the deck). The DAC units read 9.956 to 9.984 uA at tt.
+The figures are the least VDS - VDSAT over the 0.25 V swing from a scratch copy of the headroom
+deck on the schematic, with 100 uA Gm tails. At the crossing the DAC now has room, and the Gm
+cells' own cascode (on VBPC) is the limit.
 
 ## Gm tail current
 
-At 0.50 V the chord ratio read 0.9884 at ff before any change. The Gm tails take their current
-from VBT, so the tail unit in the reference leg (XM5) and its level copies (XM6, XM10, XM25) are
-narrowed together from 4.35 to 3.95 um. The 10 uA copies keep their current, and the Gm tails,
-the CMFB tails and the Q cell's tail carry 10% more (111 uA at tt).
+At 0.50 V the chord ratio reads 0.9884 at ff. The Gm tails take their current from VBT, so the
+tail unit in the reference leg (XM5) and its level copies (XM6, XM10, XM25) were narrowed together.
+That way the 10 uA copies keep their current, and the Gm tails, the CMFB tails and the Q cell's
+tail carry more.
 
-| Tail unit | chord_ratio at ff | headroom_mv at ss |
-|---|---|---|
-| 4.35 um (100 uA tails) | 0.9884 | 17.8 |
-| 3.95 um (111 uA tails) | 0.9916 | 5.8 |
-| 3.625 um (121 uA tails) | 0.9939 | -9.2 |
+| Tail unit | chord_ratio at ff | chord_ratio at ss | headroom_mv at ss | Model SNDR at ss |
+|---|---|---|---|---|
+| 4.35 um (100 uA tails) | 0.9884 | 1.0233 | 17.8 | 54.27 dB |
+| 3.95 um (111 uA tails) | 0.9916 | 1.0424 | 5.8 | 50.93 dB |
+| 3.625 um (121 uA tails) | 0.9939 | 1.0696 | -9.2 | not run |
 
-These are scratch runs of the two decks on the schematic. More current helps the chord at ff,
-where the degeneration resistor is low, and costs the Gm tail at ss, where the input trough sits
-at 0.71 V and the tail's drain falls with it. The 3.95 um unit meets both rows, but with thin
-margins, and no tail current gives both rows a wide one. A tail current that follows 1/R of the
-degeneration resistor would cut the current at ss and raise it at ff, which is the direction both
-rows need. It is not built.
+The chord and headroom figures come from the two decks on the schematic, and the SNDR from the
+model bench at ss on the extracted resonator. More current helps the chord at ff, where the
+degeneration resistor is low. It costs the Gm tail at ss, where the input trough sits at 0.71 V,
+and it makes the cell expand at ss, where the resistor is high (4% over small-signal at 0.50 V).
+With 111 uA the model's SNDR at ss fell by 3.3 dB, with the trim search landing at 0.43% instead
+of 0.22%, so the change was not kept, and the tails stay at 100 uA. With 111 uA the loops bench
+read 63.1 degrees at ff and native Q 18.3 to 41.4, both on the extracted resonator.
 
-With 111 uA tails the loops bench reads 63.1 degrees at ff (74.3 at ss, 68.0 at tt), native Q
-reads 18.3 to 41.4 over the corners, bias_settling 0.654 us at ss and powerdown_current 0.360 uA
-at ff, all on the extracted resonator.
+No tail current gives both rows a wide margin, and the chord row stays missed at ff. A tail
+current that follows 1/R of the degeneration resistor would cut the current at ss and raise it at
+ff, which is the direction that the chord, the headroom and the expansion all need. It is not
+built.
