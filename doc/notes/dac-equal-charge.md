@@ -109,7 +109,7 @@ The figures are output A's. Output B reads the same at the corners. In the 30 sa
 at the middle level has a sigma of 0.062% on output A and 0.058% on output B, as in the fourth
 sizing, and the slope over the swing stays at -0.090% per volt with a sigma of 0.003% per volt.
 The swing adds about 0.045% to every sample, so the mismatch row is missed by more than before.
-Each run of the bench took 70 to 80 s of one core.
+Each run of the bench took 70 to 95 s of one core (its transient alone), against 57 s for the earlier bench at one level.
 
 Meeting 0.1% in every sample needs both mismatch parts cut, and the slope over the swing with them.
 The per-output part needs less capacitance on the tail node for the same switch matching, or a
