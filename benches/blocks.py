@@ -158,23 +158,23 @@ def clock_lead(conditions):
 
 
 def dac_outputs(conditions):
-    """Each DAC output's steady currents, switching delays and transition residuals."""
-    data = dac_bench.simulate(conditions)
+    """Each DAC output's steady currents, switching delays and transition residuals against the node voltage."""
+    levels = dac_bench.NODE_LEVELS_V
+    symbols = dac_bench.pattern(levels)
+    data = dac_bench.simulate(conditions, levels)
+    edges, period = dac_bench.clock_windows(conditions, data, symbols)
     time_s = data["time"]
-    half = conditions.vddd / 2
-    edges = dac.crossings(time_s, data["v(clkd)"], half, rising=True)
-    edges = edges[edges > dac_bench.FIRST_EDGE_S][:len(dac_bench.PATTERN)]
-    if edges.size < len(dac_bench.PATTERN):
-        raise SystemExit("DAC run has too few clock edges")
-    period = float(np.mean(np.diff(edges)))
-    symbols = np.array(dac_bench.PATTERN[dac_bench.FIRST_MEASURED:])
-    start = edges[dac_bench.FIRST_MEASURED]
     outputs = {}
-    for output, (positive, negative) in dac_bench.OUTPUTS.items():
-        current = (data[f"i(vload_{positive})"] - data[f"i(vload_{negative})"]) / 2
-        means = dac.window_means(time_s, current, start, period, symbols)
-        delays = dac.switching_delays(time_s, current, start, period, symbols)
-        outputs[output] = parameters.dac_output(means, delays, period)
+    for output in dac_bench.OUTPUTS:
+        current = dac_bench.output_current(data, output)
+        at = {}
+        for index, level in enumerate(levels):
+            first = dac_bench.segment_start(index)
+            segment = np.array(symbols[first:first + len(dac_bench.SEGMENT)])
+            means = dac.window_means(time_s, current, edges[first], period, segment)
+            delays = dac.switching_delays(time_s, current, edges[first], period, segment)
+            at[level] = parameters.dac_output(means, delays, period)
+        outputs[output] = parameters.dac_output_over_node(at)
     return outputs
 
 
@@ -187,7 +187,7 @@ def loop_parameters(conditions, resonator):
           f"({fit.gm_in_phase_deg:+.2f} deg), fit residual {fit.residual:.2e}, loss shared to hold Q "
           f"{fit.loss_shift_s * 1e6:+.3f} uS a node, gyrator scaled by {fit.coupling_scale:.5f}", flush=True)
     coefficients, error, chord = compression(conditions)
-    print(f"  compression: chord ratio {chord:.4f} at 0.46 V, polynomial within {error * 100:.2f}% of the curve",
+    print(f"  compression: chord ratio {chord:.4f} at 0.50 V, polynomial within {error * 100:.2f}% of the curve",
           flush=True)
     offset, hysteresis = comparator(conditions)
     print(f"  comparator: offset {offset * 1e3:.3f} mV, hysteresis {hysteresis * 1e3:.3f} mV", flush=True)
@@ -197,7 +197,9 @@ def loop_parameters(conditions, resonator):
     for name, output in outputs.items():
         print(f"  DAC {name.upper()}: {output.plus_a * 1e6:.3f} / {output.minus_a * 1e6:.3f} uA, switching "
               f"{output.rise_delay_s * 1e9:.3f} / {output.fall_delay_s * 1e9:.3f} ns, residual "
-              f"{output.rise_residual_c * 1e15:.3f} / {output.fall_residual_c * 1e15:.3f} fC", flush=True)
+              f"{output.rise_residual_c * 1e15:.3f} / {output.fall_residual_c * 1e15:.3f} fC, slope "
+              f"{output.rise_residual_c_per_v * 1e15:+.3f} / {output.fall_residual_c_per_v * 1e15:+.3f} fC/V",
+              flush=True)
     result = model.Parameters(
         capacitance_a_f=fit.capacitance_a_f,
         capacitance_b_f=fit.capacitance_b_f,

@@ -180,3 +180,33 @@ def dac_output(means, delays, period_s):
         rise_residual_c=means["rise"] - rise_step,
         fall_residual_c=means["fall"] - fall_step,
     )
+
+
+def dac_output_over_node(outputs):
+    """One DAC output whose transition residuals follow the node, from runs at several node voltages.
+
+    outputs maps each differential node voltage to the DacOutput measured there. The currents,
+    delays and residuals come from the run nearest 0 V, and each residual's slope from the straight
+    line through every level by least squares.
+    """
+    levels = sorted(outputs)
+    if len(levels) < 2 or levels[0] == levels[-1]:
+        raise ParameterError("DAC residuals need runs at two node voltages or more")
+    volts = np.array(levels, dtype=float)
+    slopes = {}
+    for name in ("rise_residual_c", "fall_residual_c"):
+        charge = np.array([getattr(outputs[level], name) for level in levels])
+        if not np.all(np.isfinite(charge)):
+            raise ParameterError(f"DAC {name} is not finite at every node voltage")
+        slopes[name] = float(np.polyfit(volts, charge, 1)[0])
+    centre = outputs[min(levels, key=abs)]
+    return DacOutput(
+        plus_a=centre.plus_a,
+        minus_a=centre.minus_a,
+        rise_delay_s=centre.rise_delay_s,
+        fall_delay_s=centre.fall_delay_s,
+        rise_residual_c=centre.rise_residual_c,
+        fall_residual_c=centre.fall_residual_c,
+        rise_residual_c_per_v=slopes["rise_residual_c"],
+        fall_residual_c_per_v=slopes["fall_residual_c"],
+    )

@@ -281,3 +281,30 @@ def test_old_parameter_files_read_without_the_slopes():
     for output in ("dac_a", "dac_b"):
         del data[output]["rise_residual_c_per_v"], data[output]["fall_residual_c_per_v"]
     assert model.Parameters.from_json(json.dumps(data)).dac_a.rise_residual_c_per_v == 0.0
+
+
+def dac_at(rise, fall):
+    return model.DacOutput(10e-6, -10e-6, 0.4e-9, 0.4e-9, rise, fall)
+
+
+def test_dac_residual_slope_from_node_runs():
+    runs = {-0.5: dac_at(1e-16, -2e-16), 0.0: dac_at(2e-16, -2e-16), 0.5: dac_at(3e-16, -2e-16)}
+    output = parameters.dac_output_over_node(runs)
+    assert output.rise_residual_c == pytest.approx(2e-16)
+    assert output.rise_residual_c_per_v == pytest.approx(2e-16)
+    assert output.fall_residual_c_per_v == pytest.approx(0.0, abs=1e-24)
+    assert output.residual(True, -0.5) == pytest.approx(1e-16)
+
+
+def test_dac_residual_slope_keeps_its_sign_in_either_order():
+    rising = parameters.dac_output_over_node({-0.5: dac_at(0, 4e-16), 0.5: dac_at(0, -4e-16)})
+    falling = parameters.dac_output_over_node({0.5: dac_at(0, 4e-16), -0.5: dac_at(0, -4e-16)})
+    assert rising.fall_residual_c_per_v == pytest.approx(-8e-16)
+    assert falling.fall_residual_c_per_v == pytest.approx(8e-16)
+
+
+def test_dac_residual_slope_needs_two_levels():
+    with pytest.raises(model.ParameterError):
+        parameters.dac_output_over_node({0.0: dac_at(1e-16, 1e-16)})
+    with pytest.raises(model.ParameterError):
+        parameters.dac_output_over_node({-0.5: dac_at(float("nan"), 0), 0.5: dac_at(0, 0)})
