@@ -6,7 +6,9 @@ work. Each finding is a concrete failing case worked through the plan by hand ca
 small behavioural loop. The table keeps each one with the change it caused and the test or run
 that now covers it. A case found later in a second reading of the plan follows the same form
 (S1). The review of the first cut (C1 to C13) read its netlists, benches, notes and one clean-clone
-CI run, and its findings follow in a second table.
+CI run, and its findings follow in a second table. The review of the signed-off design (D1 to D8)
+read the design as the radio runs it, after a wake-up, over temperature, at the node swing and in
+the 200 kHz channel, and its findings follow in a third table.
 
 .. list-table::
    :header-rows: 1
@@ -248,3 +250,99 @@ Review of the first cut
        the level below which no tone comes out.
      - make low-level (sweeps/sweeps.toml, row low_level_agreement); make level-sweep on the
        model at ss
+
+Review of the signed-off design
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - high
+     - An off bank unit's bottom plate has no DC path but its switch's leakage. Trim's ac run
+       sees it at VSS, but after PD falls it follows the node to about 1.07 V and stays. The
+       release moved f0 by +0.36% at tt, +0.52% at ss and +0.17% at ff on the extraction at
+       fixed codes, against trim residuals of up to 0.85%.
+     - SHORT now holds every bank unit on until clock 56, through a NOR with each FTRIM bit, so
+       the plates stay at VSS while the nodes rise and the off switches open at the level that
+       the ac run sees. A hold level at the running common mode was tried first and dropped,
+       because the nodes dip to VSS at release. Nothing new sits on a node while the macro
+       runs, so no loss is added to the Q budget. After the change the shift reads 0.000%,
+       0.000% and +0.011% (doc/notes/bank-plates-release.md).
+     - trim bench: f0 from free ringing after a release from power-down, worst over the supply
+       range (row f0_after_release at every corner and temperature); row q_ringing from the
+       same transient
+   * - D2
+     - high
+     - The DAC's on switch sat in triode with its gate at VDDD, so the tail node followed the
+       node and each transition left a charge of about -1.1% of a symbol per volt of node
+       voltage, which mixes the input to its image about f0. The dac bench held every output at
+       1.05 V, where none of this shows.
+     - The switch gates rise to VH, a replica switch's gate drop above a share of VDDA, so the
+       pair stays saturated and the tail node sits at 0.41 to 0.54 V over the swing. The charge
+       now moves by -0.09 to -0.13% of a symbol per volt. The dac bench steps its loads through
+       -0.5, 0 and +0.5 V about VCM and judges the worst level, and the model takes each
+       residual's slope with the node voltage from the same run (doc/notes/dac-equal-charge.md).
+     - dac bench (rows dac_symbol_asymmetry and dac_symbol_asymmetry_mismatch, the second in
+       signoff/pending); make channel prints the image for the circuit and the model
+   * - D3
+     - high
+     - The binding SNDR row is judged in 200 kHz on the model, but the model met the
+       transistors only on 512 clocks in +/-1 MHz, where the channel is three bins wide.
+     - make channel runs the whole circuit at ss for 4096 clocks after VALID and judges it in
+       the 200 kHz channel against the model at the same codes, tone and clocks, without and
+       with its noise term, and prints the image in dBc for each.
+     - make channel (sweeps/channel.toml, row channel_agreement); results in the datasheet
+   * - D4
+     - high
+     - With the codes held, f0 falls by about 0.075%/C, so a code holds 1% only over about
+       10 C, and the datasheet's trim procedure needs node B, which is not a pin.
+     - The drift is printed by the trim bench and located: -0.042%/C from the degeneration
+       resistors' temperature coefficient and -0.033%/C from the 2/gm share
+       (doc/notes/f0-temperature-drift.md). The kit offers no resistor with a negative
+       coefficient, so the 0.03%/C goal is not reached. FTRIM is chosen from DOUT alone by the
+       least bit-stream noise in the channel (kaybandpass/dout_trim.py); no observable for QTRIM
+       was found in the bit stream (doc/notes/dout-trim.md).
+     - trim bench (f0_drift_pct_per_c); test_dout_trim.py on synthetic streams and on the
+       loop model; model bench at every corner (row dout_trim); the whole-circuit check is in
+       signoff/pending
+   * - D5
+     - medium
+     - chord_gm and headroom were judged at the -3 dBFS node peak, while the datasheet rates the
+       macro to 0 dBFS, and the DAC's PMOS cascodes shared VBPC with the Gm cells (headroom
+       -20.7 mV at ff, 85 C, 1.71 V, res and cap high).
+     - Both rows are judged at the 0 dBFS peak (0.50 V differential). The DAC's cascodes have
+       their own line VBPD, and the crossing reads +5.9 mV. Chord Gm reads 0.9884 at ff at the
+       new peak; 11% more tail current raised it to 0.9916 but cost 12 mV of headroom and
+       3.3 dB of model SNDR at ss, so it was not kept (doc/notes/swing-rows-full-scale.md).
+     - gm_sweep bench (row chord_gm, in signoff/pending) and headroom bench (row headroom);
+       make crossings
+   * - D6
+     - high
+     - CI took 53 minutes on 8 cores, and its run folders added up to about 660 minutes of one
+       core, far past 120 minutes on a 2-core machine.
+     - The locked rows start the whole-circuit and model runs first. The trim search predicts
+       its codes from f0 proportional to 1/C and reuses its points (14 to 18 ac evaluations a
+       corner instead of 26 to 31), the drawn resonator's configuration runs the search alone,
+       and the pd and wakeup decks run on KLU with only the vectors that they use
+       (doc/notes/ci-run-time.md). .ci/run prints its CPU time beside its wall time.
+     - .ci/run's printed wall and CPU time
+   * - D7
+     - medium
+     - The second-order loop keeps no tone below about -36 dBFS at tt, and low_level_check had
+       not been rerun on the final design.
+     - make low-level is rerun on this design, and the datasheet states the dead zone. The
+       fourth-order loop is the remedy.
+     - make low-level (sweeps/sweeps.toml, row low_level_agreement)
+   * - D8
+     - low
+     - The drawn resonator leaves about half of its area empty, with long node wires.
+     - The README gives its area (266 by 621 um after the bank gates were added). A compact
+       floorplan comes with the next drawn blocks, when the macro is assembled.
+     - doc/resonator_layout.png and the README
