@@ -84,12 +84,6 @@ def main():
     print(f"model run took {time.time() - start:.0f} s, node peaks A {run.node_a_peak_v:.3f} V, "
           f"B {run.node_b_peak_v:.3f} V", flush=True)
 
-    # Trim f0 again from the bit stream alone
-    start = time.time()
-    from_dout = trim_from_dout(conditions, resonator, result, parameters)
-    print(f"bit-stream trim chose FTRIM {from_dout.ftrim} (vertex {from_dout.vertex:.2f}) from {from_dout.records} "
-          f"records in {time.time() - start:.0f} s; the ac search chose {result.ftrim}", flush=True)
-
     blocks.print_parameters(parameters)
     if found.upper_bound:
         print("the tone lies under the noise, so sndr_db is an upper bound from the tone's bins")
@@ -100,7 +94,19 @@ def main():
     print(f"full_scale_mv = {abs(parameters.full_scale_v()) * 1e3:.3f}")
     print(f"node_peak_v = {max(run.node_a_peak_v, run.node_b_peak_v):.4f}")
     print(f"ftrim = {result.ftrim}")
-    print(f"qtrim = {result.qtrim}")
+    print(f"qtrim = {result.qtrim}", flush=True)
+
+    # Trim f0 again from the bit stream alone
+    # A loop that works at no code leaves the bit-stream figures unprinted, so their row fails as not
+    # measured while the SNDR above still stands.
+    start = time.time()
+    try:
+        from_dout = trim_from_dout(conditions, resonator, result, parameters)
+    except dout_trim.DoutTrimError as error:
+        print(f"bit-stream trim found no code: {error}", flush=True)
+        return
+    print(f"bit-stream trim chose FTRIM {from_dout.ftrim} (vertex {from_dout.vertex:.2f}) from {from_dout.records} "
+          f"records in {time.time() - start:.0f} s; the ac search chose {result.ftrim}", flush=True)
     print(f"dout_ftrim = {from_dout.ftrim}")
     print(f"dout_ftrim_offset = {from_dout.ftrim - result.ftrim}")
 

@@ -5,12 +5,6 @@
 
 .param period=23.364n edge=200p release={5n+2.5*period+edge/2}
 
-* SHORT released on clock 56 after PD falls, 0.8 ns after CLK as the sequencer's flip-flop drives it.
-* A source stands in for the sequencer, whose kit cells would set most of the run time.
-.param short_release={release+55.5*period+0.8n}
-Vshort short_source 0 pwl(0 {vddd} {short_release-0.2n} {vddd} {short_release+0.2n} 0)
-Rshort short_source SHORT 50
-
 * The resonator gets a supply of its own, so that its current, the sum of every Gm cell's bias, can be
 * watched on the extracted netlist too.
 Vresonator resonator_source 0 {vdd}
@@ -24,6 +18,7 @@ Rinn VIN VINN 200
 * macro wired as the top level, at mid trim codes
 Xbias VDDA 0 PD IBIAS VBN VBNC VBT VBP VBPC VBPD VCM bias
 Xclock VDDD 0 CLK PD CLKC CLKD CLKS clkgen
+Xsequencer VDDD 0 CLKS PD SHORT VALID sequencer
 Xresonator VDDR 0 PD SHORT VINP VINN AP AN BP BN AP AN BP BN 0 0 0 0 0 VDDD 0 0 0 0 VBT VBP VBPC VCM resonator
 Xcomparator VDDD 0 BP BN CLKC PD DECISION DECISIONB comparator
 Xdelay VDDD 0 DECISION CLKD PD Q QB DOUT dff
@@ -40,7 +35,6 @@ Cwire_vcm VCM 0 30f
 Cwire_vbn VBN 0 50f
 Cwire_vbnc VBNC 0 50f
 Cwire_short SHORT 0 30f
-Cclks CLKS 0 15f $ the sequencer's eight flip-flop clock pins, 1.8 fF each
 Cdout DOUT 0 50f
 Xreceiver CLK DOUT 0 0 RECEIVER RECEIVER received sky130_fd_sc_hd__dfxtp_1
 

@@ -1,6 +1,6 @@
 """Loop parameters from block simulations"""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -199,14 +199,5 @@ def dac_output_over_node(outputs):
         if not np.all(np.isfinite(charge)):
             raise ParameterError(f"DAC {name} is not finite at every node voltage")
         slopes[name] = float(np.polyfit(volts, charge, 1)[0])
-    centre = outputs[min(levels, key=abs)]
-    return DacOutput(
-        plus_a=centre.plus_a,
-        minus_a=centre.minus_a,
-        rise_delay_s=centre.rise_delay_s,
-        fall_delay_s=centre.fall_delay_s,
-        rise_residual_c=centre.rise_residual_c,
-        fall_residual_c=centre.fall_residual_c,
-        rise_residual_c_per_v=slopes["rise_residual_c"],
-        fall_residual_c_per_v=slopes["fall_residual_c"],
-    )
+    return replace(outputs[min(levels, key=abs)], rise_residual_c_per_v=slopes["rise_residual_c"],
+                   fall_residual_c_per_v=slopes["fall_residual_c"])

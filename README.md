@@ -113,6 +113,8 @@ Longer runs are make targets outside CI, and their results are recorded in `doc/
 | `make level-sweep` | SNDR against input level on the model at ss | `doc/sndr_level_ss.png`, the datasheet |
 | `make low-level` | whole circuit and model at -40 dBFS at tt | the datasheet |
 | `make excess-delay` | what equal DAC weights cost under the loop's excess delay, on the model | `doc/notes/dac-weights-excess-delay.md` |
+| `make channel` | whole circuit at ss for 4096 clocks after VALID, judged in the 200 kHz channel against the model with and without its noise term | the datasheet |
+| `make dout-study` | what the bit stream shows of f0 and Q, on the ideal loop model | `doc/notes/dout-trim.md` |
 | `make flow` | the sequencer through the stock OpenROAD flow | `build/flow` |
 
 ## Pins and trimming
@@ -124,9 +126,13 @@ The pins, operating conditions, trim procedure and wake-up timing are in
 
 The resonator core is drawn by `layout/resonator.py` with the kit's own KLayout PCells, and
 `make layout` writes `build/layout/resonator.gds` (gdsfactory 8.32.2 is installed in `build/venv`
-on the first run). The gyrator pair is interdigitated in common centroid device by device, the
-input pairs and PMOS cascodes share their diffusion, and the node capacitors are one MIM unit
-placed 368 times with A and B units interleaved and ringed by dummies. Every bench simulates the
+on the first run). It measures 266 by 621 um (0.165 mm2), with its devices in one column beside
+the capacitor array, so about half of that area is empty; a compact floorplan will come when the
+other blocks are drawn and the macro is assembled. The gyrator pair is interdigitated in common
+centroid device by device, the input pairs and PMOS cascodes share their diffusion, and the node
+capacitors are one MIM unit placed 368 times with A and B units interleaved and ringed by dummies.
+The bank switches' gates are driven through a NOR with SHORT, so the whole bank is on until
+clock 56. Every bench simulates the
 resonator from its extraction. `signoff/resonator.toml` judges the drawn resonator alone (DRC, LVS,
 the trimmed f0 at every corner and temperature, and a planted missing via that LVS must catch).
 

@@ -96,13 +96,13 @@ reference current, so full scale moves with the process corner. The bit stream's
 ## Low input levels
 
 Below about -36 dBFS at tt and -39 dBFS at ss (the model over 65,536 clocks) the bit stream
-carries no tone. The loop locks into an idle pattern, either
-the DAC's +1, -1 pattern at fs/2 or a run of one symbol, and a weak input cannot break it, because
-the resonator's finite Q gives the loop a finite gain at the pattern's frequencies. The whole
-circuit at tt with a -40 dBFS input gave the fs/2 pattern over all 512 clocks, and the model at the
-same codes carried no tone in any of its 16 noise seeds, with the same pattern or a run of +1
-(`make low-level`). The
-SNDR against level below shows where the tone returns on the model at ss.
+carries no tone. The loop locks into an idle pattern, either the DAC's +1, -1 pattern at fs/2 or a
+run of one symbol, and a weak input cannot break it, because the resonator's finite Q gives the
+loop a finite gain at the pattern's frequencies. On this design the whole circuit at tt with a
+-40 dBFS input held the fs/2 pattern over all 512 clocks, and 3 of the model's 16 noise seeds at
+the same codes carried the tone (`make low-level`, row low_level_agreement met). The SNDR against
+level below shows where the tone returns on the model at ss. If your receiver must see signals
+below about -36 dBFS, put gain ahead of the macro. The fourth-order loop is the planned remedy.
 
 ## Trim procedure
 
@@ -121,10 +121,55 @@ measurements of node B, as `benches/trim.py` does:
 With the codes held, f0 still moves by up to 2.8%/V of supply (the trim bench prints
 f0_drift_pct_per_v), so trim over the supply range as the search does, not at one supply.
 
+### Temperature
+
+With the codes held, f0 falls with temperature. The trim bench prints the drift at the trimmed
+codes from f0 at its own temperature and 30 C away.
+
+| Corner and trim temperature | Drift | Band that holds 1% |
+|---|---|---|
+| tt, 27 C | -0.076%/C | 7.8 C cooler, 14.3 C warmer |
+| tt, -40 C | -0.068%/C | 20.3 C cooler, 6.9 C warmer |
+| tt, 85 C | -0.083%/C | 4.1 C cooler, 14.3 C warmer |
+| ss, -40 C | -0.074%/C | 18.7 C cooler, 4.8 C warmer |
+| ss, 27 C | -0.079%/C | 7.1 C cooler, 16.9 C warmer |
+| ss, 85 C | -0.086%/C | 6.8 C cooler, 12.6 C warmer |
+| ff, 85 C | -0.083%/C | 10.5 C cooler, 7.1 C warmer |
+| ff, -40 C | -0.069%/C | 10.0 C cooler, 13.8 C warmer |
+| ff, 27 C | -0.076%/C | 15.6 C cooler, 5.1 C warmer |
+
+The band is the temperature change that takes the worst f0 error over the supply range, as the
+trim left it, to 1%, cooling and warming, with the drift measured at the corner's supply (trim
+bench in the clean-clone CI run). The narrowest band is 4.1 C, at tt and 85 C, where the trim
+left f0 0.66% high. About 55% of the drift comes from the poly resistors'
+temperature coefficient and the rest from the input pairs' gm (doc/notes/f0-temperature-drift.md).
+Retrim whenever the die temperature has moved by more than the band.
+
+### FTRIM from the bit stream
+
+Node B is not a pin, so in the radio you can choose FTRIM from DOUT alone
+(`kaybandpass.dout_trim`):
+
+1. Apply a test tone outside the 200 kHz channel, for example -6 dBFS at 12.2 MHz.
+2. For each FTRIM code tried, record at least 16,384 bits of DOUT after VALID and take the mean
+   noise power per bin within 100 kHz of 10.7 MHz. A record whose test tone is not within 6 dB of
+   its level counts as not working.
+3. Scan FTRIM in steps of 8 codes, then walk downhill from the quietest code in steps of 4, 2 and
+   1, and keep the code nearest the vertex of a parabola through five codes about the quietest.
+
+The model bench runs this search at every corner, and its code lies within one step of the ac
+search's (row dout_trim). QTRIM cannot be chosen this way, because the channel noise hardly moves
+with Q between 60 and 170. Take QTRIM from characterisation at your corner and temperature. The
+procedure has not been checked on the whole circuit on transistors, because each code needs a
+record far longer than a transient can give (doc/notes/dout-trim.md).
+
 ## Power-down and wake-up
 
 PD high blocks CLK ahead of every clock node, turns off the bias tree, the Gm cells and the DAC,
-opens IBIAS, resets the comparator's latch and the sequencer, and holds DOUT low. Clock n is the
+opens IBIAS, resets the comparator's latch and the sequencer, and holds DOUT low. While SHORT is
+high every FTRIM bank unit is switched on, whatever the code, so the bank's bottom plates stay at
+VSS while the nodes rise to their common mode. The units that the code leaves off open at clock
+56, and f0 after the release is the f0 that the ac trim measured (row f0_after_release). Clock n is the
 n-th rising CLK edge after PD falls. If you release PD at a falling CLK edge, clock n comes
 (n - 1/2) clocks later.
 

@@ -35,11 +35,12 @@ bench read -0.0754%/C at tt, -0.0745%/C at ss and -0.0832%/C at ff.
 
 The pd bench holds two macros, a clock path and a third sequencer, 83 kit cells in all, on the
 SPARSE solver with every vector saved. It now runs on KLU and saves only the six supply currents
-that it averages. The wakeup bench ran the whole macro with its sequencer, whose only effect on the
-resonator is SHORT. A source now releases SHORT on clock 56, 0.8 ns after CLK as the sequencer's
-flip-flop does (0.81 ns at tt and 1.01 ns at ss in the gate-level run), and CLKS keeps the
-sequencer's clock pins as its load. SHORT falls about 0.7 us after the bias has settled, so the
-timing of that edge does not enter the figure.
+that it averages. The wakeup bench runs on KLU too. A source that released SHORT on clock 56 in place of the
+sequencer, with a 0.4 ns edge through 50 ohm, was tried and taken out again. Once SHORT also
+switched the trim bank (doc/notes/bank-plates-release.md), that fast edge kicked the resonator's
+supply current outside its 2% band at clock 56, and the clean-clone CI run read bias_settling of
+1.29 us at ff. With the sequencer's own flip-flop driving SHORT and the bank gates the same
+design reads 0.556 us at ff, so the bench keeps the sequencer.
 
 ## Results
 
@@ -60,9 +61,9 @@ prints again to the digits shown in its log, and the searches chose the same cod
 | pd | tt | 7.9 | 3.4 | idd_ua 0.0075049 |
 | pd | ss | 7.5 | 3.5 | idd_ua 0.11238 |
 | pd | ff | 7.3 | 3.7 | idd_ua 0.33998 |
-| wakeup | tt | 5.1 | 1.8 | settle_us 0.5953, then 0.5952 |
-| wakeup | ss | 6.1 | 1.8 | settle_us 0.6442 |
-| wakeup | ff | 5.7 | 1.3 | settle_us 0.5522 |
+| wakeup, SHORT from a source | tt | 5.1 | 1.8 | settle_us 0.5953, then 0.5952 |
+| wakeup, SHORT from a source | ss | 6.1 | 1.8 | settle_us 0.6442 |
+| wakeup, SHORT from a source | ff | 5.7 | 1.3 | settle_us 0.5522 |
 
 In a session of its own at tt the search took 41.8 s of one core before and 13.5 s after, the Q
 sweep 25.3 s and 12.9 s, and the 1/Q spans 10.6 s and 1.9 s. The three ringing transients, about 95
