@@ -31,46 +31,48 @@ maximum, with the pins, the trim procedure and the curves.
 
 | Figure | Result | Limit | Bench |
 |---|---|---|---|
-| SNDR in 200 kHz at -3 dBFS, loop model, 65,536 clocks | 55.3 dB at ss (54.4 at tt, 56.8 at ff) | at least 45 dB at ss (stretch 48) | model |
-| Transistors' tone less the model's, same 512 clocks | +0.07 dB at tt, +0.07 at ss, +0.01 at ff | within 0.5 dB | modulator |
-| Transistors' SNDR less the model's, same 512 clocks in +/-1 MHz | +2.80 dB at tt, +2.12 at ss, -1.69 at ff (not met at tt and ss) | within 2 dB | modulator |
-| SNDR in 10.7 MHz +/- 1 MHz, -3 dBFS tone, whole circuit, 512 clocks | 29.8 dB at tt, 28.0 dB at ss, 30.0 dB at ff | at least 18 dB | modulator |
-| Bit-stream tone for a -3 dBFS input | -2.95 dBFS at tt (-3.36 at ss, -2.32 at ff, where full scale follows the resistor corner) | -3 +/- 0.2 dBFS at tt | modulator |
+| SNDR in 200 kHz at -3 dBFS, loop model, 65,536 clocks | 55.4 dB at ss (57.4 at tt, 56.9 at ff) | at least 45 dB at ss (stretch 48) | model |
+| FTRIM chosen from the model's bit stream, less the ac search's code | 0 at tt and ff, -1 at ss | within one step | model |
+| Transistors' tone less the model's, same 512 clocks | +0.02 to +0.07 dB | within 0.5 dB | modulator |
+| Transistors' SNDR less the model's, same 512 clocks in +/-1 MHz | +3.43 dB at tt, +4.37 at ss, -5.80 at ff (not met) | within 2 dB | modulator |
+| SNDR in 10.7 MHz +/- 1 MHz, -3 dBFS tone, whole circuit, 512 clocks | 31.5 dB at tt, 30.7 dB at ss, 28.7 dB at ff | at least 18 dB | modulator |
+| Bit-stream tone for a -3 dBFS input | -2.90 dBFS at tt (full scale follows the resistor corner elsewhere) | -3 +/- 0.2 dBFS at tt | modulator |
 | Capacitor release and VALID, whole circuit | clock 56 and clock 64 at every corner | 56 and 64 | modulator |
-| Active supply current, whole circuit | 0.869 mA at tt | at most 2 mA | modulator |
-| f0 error after trim, worst of 1.71 V, the corner's supply and 1.89 V | -0.77% to +0.46% | +/- 1% | trim, 3 corners at -40, 27 and 85 C |
-| Q after trim, ac and ringing | at least 97.4 (ac) and 98.6 (ringing) | at least 60 | trim |
-| f0 spread before trim | 0.30% sigma/mean, 30 samples | at most 0.6% | resonator |
-| Native Q (QTRIM = 0) | 19.8 to 51.5 | 16 to 60 | resonator |
-| Common-mode loop phase margin | 61.9 degrees at ff, 66.8 at tt, 73.2 at ss | at least 45 degrees | loops |
-| Bias settling after power-down | 0.64 us at ss | at most 1.2 us | wakeup |
-| Power-down current, clock running | 0.34 uA at ff | at most 2 uA | pd |
-| DAC unit current | 9.97 to 10.00 uA at tt | 10 uA within 1% | headroom |
-| Least VDS - VDSAT over the node swing | 36 mV at ss, 41 mV at ff | at least 0 | headroom |
-| DAC symbol charge difference | 0.024% to 0.043% of a symbol; 0.133% at worst in 30 mismatch samples (not met) | at most 0.1% | dac |
-| Chord Gm at the node peak | 0.9905 of small-signal at ff | at least 0.99 | gm_sweep |
-| Current pushed between node A's two loops | 5.9%, 3 sigma of 30 samples | at most 10% | cm_offset |
-| Single DAC symbol at node B, clocks n+2 and n+4 | +0.38 V and a third-sample ratio of 0.92 at tt | sign and shape | symbol |
-| Comparator offset sigma (stretch) | 3.3 mV, 30 samples | at most 5 mV | comparator |
+| Active supply current, whole circuit | 0.888 mA at tt | at most 2 mA | modulator |
+| f0 error after trim, worst of 1.71 V, the corner's supply and 1.89 V | -0.65% to +0.66% | +/- 1% | trim, 3 corners at -40, 27 and 85 C |
+| f0 error from the ringing after a release from power-down, same codes | -0.65% to +0.69% | +/- 1% | trim |
+| Q after trim, ac and ringing after a release | at least 88.5 (ac) and 87.5 (ringing) | at least 60 | trim |
+| f0 drift with temperature, codes held | -0.068 to -0.086 %/C | a goal of 0.03 %/C (not met) | trim |
+| f0 spread before trim | 0.31% sigma/mean, 30 samples | at most 0.6% | resonator |
+| Native Q (QTRIM = 0) | 19.5 to 50.3 | 16 to 60 | resonator |
+| Common-mode loop phase margin | 62.0 degrees at ff, 73.2 at ss | at least 45 degrees | loops |
+| Bias settling after power-down | WAKEUP_FIGURE | at most 1.2 us | wakeup |
+| Power-down current, clock running | 0.36 uA at ff | at most 2 uA | pd |
+| DAC unit current | 9.96 to 9.98 uA at tt | 10 uA within 1% | headroom |
+| Least VDS - VDSAT over the 0 dBFS node swing | 17.8 mV at ss, 43.6 mV at ff | at least 0 | headroom |
+| DAC symbol charge difference, loads at -0.5, 0 and +0.5 V | 0.071% to 0.092% of a symbol; 0.213% at worst in 30 mismatch samples (not met) | at most 0.1% | dac |
+| Chord Gm at the 0 dBFS node peak (0.50 V) | 0.9884 of small-signal at ff (not met), 0.9949 at tt | at least 0.99 | gm_sweep |
+| Current pushed between node A's two loops | 8.5%, 3 sigma of 30 samples | at most 10% | cm_offset |
+| Single DAC symbol at node B, clocks n+2 and n+4 | at least +0.34 V, third-sample ratio 0.67 to 0.92 | sign and shape | symbol |
+| Comparator offset sigma (stretch) | COMPARATOR_FIGURE | at most 5 mV | comparator |
 | Sequencer against its reference model, and its reset test | 0 failures, 0 unknown outputs (RTL and gate netlist) | 0 | logic |
 | Sequencer through the stock OpenROAD flow | 0 violations, slack 0.83 ns (slow) and 0.27 ns (fast) | 0, at least 0 | flow |
-| Drawn resonator alone: DRC, LVS, trimmed f0 | clean, matched, -0.77% to +0.46% | +/- 1% | resonator.toml |
+| Drawn resonator alone: DRC, LVS, trimmed f0 | clean, matched, -0.65% to +0.66% | +/- 1% | resonator.toml |
+| SNDR in 200 kHz over 4096 clocks at ss, whole circuit against the model | 58.9 dB against 47.2 dB (model without noise) and 51.7 dB (with it), on the design before the bank and DAC changes (not met) | within 2 dB | make channel |
 
 Every figure in the table comes from one `make check` run on a clean clone with an empty HOME,
-as CI runs it, except the model's SNDR at tt and ff, which come from `signoff sim
-signoff/kaybandpass.toml model --corner tt` (and ff), because CI runs the model bench only at ss,
-where its rows sit. The run took 53 minutes on 8 cores and ended `SIGNOFF OPEN` for
-`signoff/kaybandpass.toml` (every failing row is on the pending list, and the three planted faults
-were caught) and `SIGNOFF PASS` for `signoff/resonator.toml`. The model takes every parameter from block runs that
-its own bench makes at the corner, at the codes of its own trim search: the resonator's two nodes
-fitted to ac runs, the Gm cell's compression from a dc sweep, the comparator's offset and
-hysteresis, each DAC output's currents, switching delays and transition charge, the clock taps'
-skew, and an input noise density from .noise, which is an estimate. Each whole-circuit transient of
-64 + 512 clocks took 24 to 27 minutes of one core on the extracted resonator in that run
-(transient_s), with every core busy. The
-spectrum in `doc/spectrum_tt.png` was plotted by `scripts/plot_spectrum.py` from the bit stream of
-the modulator bench at tt. The crossings of the supply, temperature and passive ranges are in
-`doc/crossings.md`.
+as CI runs it, except the last row, which comes from `make channel`. The run took CI_TIME and
+ended `SIGNOFF OPEN` for `signoff/kaybandpass.toml` (every failing row is on the pending list, and
+the three planted faults were caught) and `SIGNOFF PASS` for `signoff/resonator.toml`. The model
+takes every parameter from block runs that its own bench makes at the corner, at the codes of its
+own trim search: the resonator's two nodes fitted to ac runs, the Gm cell's compression from a dc
+sweep, the comparator's offset and hysteresis, each DAC output's currents, switching delays and
+transition charge with its slope against the node voltage, the clock taps' skew, and an input
+noise density from .noise, which is an estimate. Each whole-circuit transient of 64 + 512 clocks
+took about 27 minutes of one core on the extracted resonator (transient_s). The spectrum in
+`doc/spectrum_tt.png` was plotted by `scripts/plot_spectrum.py` from the bit stream of the
+modulator bench at tt on an earlier design and is not redrawn. The crossings of the supply,
+temperature and passive ranges are in `doc/crossings.md`.
 
 ![Bit-stream spectrum at tt](doc/spectrum_tt.png)
 

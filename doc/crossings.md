@@ -24,6 +24,25 @@ committed with 29 fixed capacitor units a node.
 | dac_symbol_asymmetry (dac) | at most 0.1% | 0.0999% | 0.029% |
 | symbol_third (symbol) | 0.5 to 1.5 | 0.56 | 0.42, missed |
 
+## After the bank and DAC changes
+
+The bank held on until clock 56, the DAC's switches held in saturation, the DAC cascodes' own bias
+line and the swing rows at full scale changed the design after the run above. Only some benches
+were run again at the crossings, each by `signoff sim crossings/crossings.toml BENCH --corner
+NAME`:
+
+| Row | Limit | ss_cold_rc_low | ff_hot_rc_high |
+|---|---|---|---|
+| f0_trimmed (trim, at 85 C) | within +/-1% | not run | +0.71% (FTRIM 5, QTRIM 7) |
+| f0 after a release (trim) | within +/-1% | not run | +0.72% |
+| q_trimmed and q_ringing (trim) | at least 60 | not run | 111.2 and 109.4 |
+| headroom at the 0 dBFS swing (headroom) | at least 0 mV | 17.9 mV | 5.9 mV |
+| dac_symbol_asymmetry with the swing (dac) | at most 0.1% | 0.106%, missed | 0.085% |
+
+The headroom at ff_hot_rc_high is now limited by the Gm cells' own cascode on VBPC, and the DAC's
+cascodes keep 36 mV. The DAC's balance moves with the capacitor corner and misses at
+ss_cold_rc_low, which stands in `signoff/pending`. The other benches were not run again.
+
 ## What failed and what was mended
 
 The first run, with 35 fixed units a node, put f0 at ff_hot_rc_high 1.29% low even at FTRIM = 0,
@@ -31,11 +50,11 @@ because the drawn wiring adds about 14 units of fixed capacitance to each node a
 had slid to the bottom of the bank. Six units came off each node's fixed part, and the codes in use
 now run from 6 at ff_hot_rc_high to 58 at ss_cold_rc_low.
 
-Three figures are still open at the crossings and stand in `signoff/pending`:
+The run above left three figures open at the crossings:
 
-- headroom at ff_hot_rc_high: the DAC's PMOS cascodes leave their saturation by 21 mV at the node
-  peak. VBPC also sets the Gm cells' cascodes, which want it no higher, so the DAC's cascodes need a
-  gate line of their own or a longer device.
+- headroom at ff_hot_rc_high: the DAC's PMOS cascodes left their saturation by 21 mV at the node
+  peak. VBPC also sets the Gm cells' cascodes, which want it no higher, so the DAC's cascodes now
+  have a gate line of their own (VBPD), and the crossing reads +5.9 mV.
 - symbol_third at ff_hot_rc_high (0.42, and 0.56 at ss_cold_rc_low): the symbol bench holds
   FTRIM = 32 and QTRIM = 0, where f0 lies far from fs/4 at these crossings, so the third sample's
   ratio drifts from 1.

@@ -93,6 +93,25 @@ reference current, so full scale moves with the process corner. The bit stream's
 | ss | 128.3 | -3.36 |
 | ff | 114.1 | -2.32 |
 
+## In the channel
+
+`make channel` runs the whole circuit at ss for 4096 clocks after VALID with a -3 dBFS tone
+83.6 kHz above f0 and judges it in the 200 kHz channel against the model at the same codes, tone
+and clocks. Its one run so far was made on the design before the bank was held on during the
+wake-up and before the DAC's switches were held in saturation. Its transient took 9921 s of one
+core (2.8 hours).
+
+| Figure | Transistors | Model without noise | Model with noise (16 seeds) |
+|---|---|---|---|
+| SNDR in 200 kHz | 58.9 dB | 47.2 dB | 51.7 dB |
+| SNDR in +/-1 MHz | 29.0 dB | | 29.1 dB (0.6 dB sigma) |
+| Image of the tone about f0 | -60.8 dBc | -49.9 dBc | -58.6 dBc |
+
+In +/-1 MHz the model and the transistors agree within 0.1 dB over 4096 clocks. In the channel
+the transistors read 7 to 12 dB better than the model, whose noiseless record carries tones
+there. The channel SNDR on the model, which the specification binds, is therefore the lower of the
+two figures on that design. The image reads near the noise in its bin in every column.
+
 ## Low input levels
 
 Below about -36 dBFS at tt and -39 dBFS at ss (the model over 65,536 clocks) the bit stream
@@ -214,7 +233,15 @@ The drawn resonator core (`make layout-plot`):
 ## Open items
 
 The rows that are not met stand in `signoff/pending`, which CI prints. For a user of the macro the
-ones that matter are these: the two DAC symbols differ by up to 0.133% of a symbol in a 30-sample
-mismatch run (limit 0.1%), f0 drifts with the supply with the codes held, and at the crossing of
-the fast corner, 85 C and 1.71 V with resistors and capacitors high the DAC's PMOS cascodes lose
-21 mV of headroom at the node peak.
+ones that matter are these:
+
+- The two DAC symbols differ by up to 0.213% of a symbol in a 30-sample mismatch run with the node
+  swing (limit 0.1%), and by 0.106% at the crossing of ss, -40 C and 1.71 V with resistors and
+  capacitors low.
+- Chord Gm at the 0 dBFS node peak reads 0.9884 at ff (limit 0.99), so compression near 0 dBFS
+  is slightly larger than the plan allows at the fast corner.
+- f0 drifts with the supply (up to 2.8%/V) and with temperature (0.068 to 0.086%/C) with the codes
+  held, so the codes must be chosen at each corner and temperature.
+- QTRIM cannot be chosen from DOUT, and the DOUT procedure for FTRIM is shown on the model only.
+- In the 200 kHz channel the model read 7 to 12 dB below the transistors at ss on a 4096-clock
+  record of the design before the bank and DAC changes, and the cause is not found.
