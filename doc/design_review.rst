@@ -297,7 +297,10 @@ Review of the signed-off design
        transistors only on 512 clocks in +/-1 MHz, where the channel is three bins wide.
      - make channel runs the whole circuit at ss for 4096 clocks after VALID and judges it in
        the 200 kHz channel against the model at the same codes, tone and clocks, without and
-       with its noise term, and prints the image in dBc for each.
+       with its noise term, and prints the image in dBc for each. Its first run, on the design
+       before D1 and D2 were mended, read 58.9 dB on transistors against 47.2 dB (noiseless)
+       and 51.7 dB (with noise) on the model, while +/-1 MHz agreed within 0.1 dB. The model is
+       the pessimistic side, and the cause is open (signoff/pending).
      - make channel (sweeps/channel.toml, row channel_agreement); results in the datasheet
    * - D4
      - high
