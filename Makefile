@@ -116,7 +116,8 @@ dout-study: setup
 
 # Whole circuit at ss for 4096 clocks, judged in the 200 kHz channel against the model, outside CI
 channel: setup build
-	signoff run sweeps/channel.toml
+	signoff run sweeps/channel.toml; status=$$?; \
+	$(PYTHON) scripts/channel_spread.py build/signoff/channel/spec/modulator_channel/ss && exit $$status
 
 clean:
 	rm -rf build

@@ -299,8 +299,9 @@ Review of the signed-off design
        the 200 kHz channel against the model at the same codes, tone and clocks, without and
        with its noise term, and prints the image in dBc for each. Its first run, on the design
        before D1 and D2 were mended, read 58.9 dB on transistors against 47.2 dB (noiseless)
-       and 51.7 dB (with noise) on the model, while +/-1 MHz agreed within 0.1 dB. The model is
-       the pessimistic side, and the cause is open (signoff/pending).
+       and 51.7 dB (with noise) on the model, while +/-1 MHz agreed within 0.1 dB. The model's
+       own channel figure over 4096 clocks spreads from 45.9 to 65.1 dB with the tone's phase,
+       so one record cannot settle 2 dB (doc/notes/channel-record-spread.md, signoff/pending).
      - make channel (sweeps/channel.toml, row channel_agreement); results in the datasheet
    * - D4
      - high

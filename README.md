@@ -58,7 +58,7 @@ maximum, with the pins, the trim procedure and the curves.
 | Sequencer against its reference model, and its reset test | 0 failures, 0 unknown outputs (RTL and gate netlist) | 0 | logic |
 | Sequencer through the stock OpenROAD flow | 0 violations, slack 0.83 ns (slow) and 0.27 ns (fast) | 0, at least 0 | flow |
 | Drawn resonator alone: DRC, LVS, trimmed f0 | clean, matched, -0.65% to +0.66% | +/- 1% | resonator.toml |
-| SNDR in 200 kHz over 4096 clocks at ss, whole circuit against the model | 58.9 dB against 47.2 dB (model without noise) and 51.7 dB (with it), on the design before the bank and DAC changes (not met) | within 2 dB | make channel |
+| SNDR in 200 kHz over 4096 clocks at ss, whole circuit against the model | 58.9 dB against 47.2 dB (model without noise), on the design before the bank and DAC changes; the model spreads from 45.9 to 65.1 dB over tone phases (not settled) | within 2 dB | make channel |
 
 Every figure in the table comes from one `make check` run on a clean clone with an empty HOME,
 as CI runs it, except the last row, which comes from `make channel`. The run took CI_TIME and

@@ -107,10 +107,12 @@ core (2.8 hours).
 | SNDR in +/-1 MHz | 29.0 dB | | 29.1 dB (0.6 dB sigma) |
 | Image of the tone about f0 | -60.8 dBc | -49.9 dBc | -58.6 dBc |
 
-In +/-1 MHz the model and the transistors agree within 0.1 dB over 4096 clocks. In the channel
-the transistors read 7 to 12 dB better than the model, whose noiseless record carries tones
-there. The channel SNDR on the model, which the specification binds, is therefore the lower of the
-two figures on that design. The image reads near the noise in its bin in every column.
+In +/-1 MHz the model and the transistors agree within 0.1 dB over 4096 clocks. In the channel one
+record of 4096 clocks is one draw of a chaotic loop: the noiseless model read 45.9 to 65.1 dB over
+twelve tone phases and 47.1 to 60.4 dB over its noise seeds (`scripts/channel_spread.py`), and the
+transistors' 58.9 dB lies inside that spread. The channel SNDR that the specification binds is
+taken from the model over 65,536 clocks. The image reads near the noise in its bin in every
+column.
 
 ## Low input levels
 
@@ -243,5 +245,5 @@ ones that matter are these:
 - f0 drifts with the supply (up to 2.8%/V) and with temperature (0.068 to 0.086%/C) with the codes
   held, so the codes must be chosen at each corner and temperature.
 - QTRIM cannot be chosen from DOUT, and the DOUT procedure for FTRIM is shown on the model only.
-- In the 200 kHz channel the model read 7 to 12 dB below the transistors at ss on a 4096-clock
-  record of the design before the bank and DAC changes, and the cause is not found.
+- The model is held to the transistors in the 200 kHz channel only by one 4096-clock record,
+  whose spread from draw to draw is far wider than 2 dB.
