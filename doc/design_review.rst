@@ -335,7 +335,9 @@ Review of the signed-off design
        its codes from f0 proportional to 1/C and reuses its points (14 to 18 ac evaluations a
        corner instead of 26 to 31), the drawn resonator's configuration runs the search alone,
        and the pd and wakeup decks run on KLU with only the vectors that they use
-       (doc/notes/ci-run-time.md). .ci/run prints its CPU time beside its wall time.
+       (doc/notes/ci-run-time.md). .ci/run prints its CPU time beside its wall time. A
+       clean-clone run took 45 min 44 s of wall time and 295 minutes of CPU on 8 cores, so the
+       200-minute goal is not met and stands in signoff/pending.
      - .ci/run's printed wall and CPU time
    * - D7
      - medium

@@ -46,7 +46,7 @@ maximum, with the pins, the trim procedure and the curves.
 | f0 spread before trim | 0.31% sigma/mean, 30 samples | at most 0.6% | resonator |
 | Native Q (QTRIM = 0) | 19.5 to 50.3 | 16 to 60 | resonator |
 | Common-mode loop phase margin | 62.0 degrees at ff, 73.2 at ss | at least 45 degrees | loops |
-| Bias settling after power-down | WAKEUP_FIGURE | at most 1.2 us | wakeup |
+| Bias settling after power-down | 0.65 us at ss (0.60 at tt, 0.56 at ff) | at most 1.2 us | wakeup |
 | Power-down current, clock running | 0.36 uA at ff | at most 2 uA | pd |
 | DAC unit current | 9.96 to 9.98 uA at tt | 10 uA within 1% | headroom |
 | Least VDS - VDSAT over the 0 dBFS node swing | 17.8 mV at ss, 43.6 mV at ff | at least 0 | headroom |
@@ -54,14 +54,14 @@ maximum, with the pins, the trim procedure and the curves.
 | Chord Gm at the 0 dBFS node peak (0.50 V) | 0.9884 of small-signal at ff (not met), 0.9949 at tt | at least 0.99 | gm_sweep |
 | Current pushed between node A's two loops | 8.5%, 3 sigma of 30 samples | at most 10% | cm_offset |
 | Single DAC symbol at node B, clocks n+2 and n+4 | at least +0.34 V, third-sample ratio 0.67 to 0.92 | sign and shape | symbol |
-| Comparator offset sigma (stretch) | COMPARATOR_FIGURE | at most 5 mV | comparator |
+| Comparator offset sigma (stretch) | 3.3 mV, 30 samples | at most 5 mV | comparator |
 | Sequencer against its reference model, and its reset test | 0 failures, 0 unknown outputs (RTL and gate netlist) | 0 | logic |
 | Sequencer through the stock OpenROAD flow | 0 violations, slack 0.83 ns (slow) and 0.27 ns (fast) | 0, at least 0 | flow |
 | Drawn resonator alone: DRC, LVS, trimmed f0 | clean, matched, -0.65% to +0.66% | +/- 1% | resonator.toml |
 | SNDR in 200 kHz over 4096 clocks at ss, whole circuit against the model | 58.9 dB against 47.2 dB (model without noise), on the design before the bank and DAC changes; the model spreads from 45.9 to 65.1 dB over tone phases (not settled) | within 2 dB | make channel |
 
 Every figure in the table comes from one `make check` run on a clean clone with an empty HOME,
-as CI runs it, except the last row, which comes from `make channel`. The run took CI_TIME and
+as CI runs it, except the last row, which comes from `make channel`. The run took 45 min 44 s of wall time and 295 minutes of CPU on 8 cores and
 ended `SIGNOFF OPEN` for `signoff/kaybandpass.toml` (every failing row is on the pending list, and
 the three planted faults were caught) and `SIGNOFF PASS` for `signoff/resonator.toml`. The model
 takes every parameter from block runs that its own bench makes at the corner, at the codes of its
@@ -71,7 +71,7 @@ transition charge with its slope against the node voltage, the clock taps' skew,
 noise density from .noise, which is an estimate. Each whole-circuit transient of 64 + 512 clocks
 took about 27 minutes of one core on the extracted resonator (transient_s). The spectrum in
 `doc/spectrum_tt.png` was plotted by `scripts/plot_spectrum.py` from the bit stream of the
-modulator bench at tt on an earlier design and is not redrawn. The crossings of the supply,
+modulator bench at tt in that run. The crossings of the supply,
 temperature and passive ranges are in `doc/crossings.md`.
 
 ![Bit-stream spectrum at tt](doc/spectrum_tt.png)

@@ -55,26 +55,32 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, resistors and capacitors hi
 `signoff/resonator.toml`) that made it, and the Source column says whether it comes from the loop
 model, from the circuit with the resonator simulated from its extracted layout (extracted), or from
 SPICE netlists alone (schematic). The min and max columns are the least and greatest over the three
-corners unless the row says otherwise.
+corners unless the row says otherwise. The figures come from the clean-clone CI run recorded in
+the README, and the model's figures at tt and ff from `signoff sim signoff/kaybandpass.toml model
+--corner tt` (and ff) on the same design.
 
 | Parameter | Min | Typ (tt) | Max | Unit | Source | Bench |
 |---|---|---|---|---|---|---|
-| SNDR in 200 kHz at -3 dBFS, 65,536 clocks | 54.4 (tt) | 54.4 | 56.8 (ff) | dB | model | model |
-| SNDR in 10.7 MHz +/- 1 MHz at -3 dBFS, 512 clocks | 28.0 (ss) | 29.8 | 30.0 (ff) | dB | extracted | modulator |
-| Bit-stream tone for a 90 mV peak differential input | -3.36 (ss) | -2.95 | -2.32 (ff) | dBFS | extracted | modulator |
-| Circuit's tone less the model's, same 512 clocks | +0.01 (ff) | +0.07 | +0.07 (ss) | dB | extracted and model | modulator |
-| Full scale (peak differential input for 0 dBFS) | 114.1 (ff) | 122.7 | 128.3 (ss) | mV | model | model |
-| Active supply current, VDDA + VDDD | 0.860 (ff) | 0.869 | 0.887 (ss) | mA | extracted | modulator |
-| Power-down supply current, clock running | | | 0.34 (ff) | uA | extracted | pd |
-| f0 after trim, error over 1.71 V to 1.89 V | -0.77 | | +0.46 | % | extracted | trim |
-| Q after trim (ac) | 97.4 | | | | extracted | trim |
-| f0 spread before trim, sigma over mean | | 0.30 | | % | schematic, 30 samples | resonator |
-| Bias settling to 2% after PD falls | | | 0.64 (ss) | us | extracted | wakeup |
+| SNDR in 200 kHz at -3 dBFS, 65,536 clocks | 55.4 (ss) | 57.4 | 57.4 (tt) | dB | model | model |
+| SNDR in 10.7 MHz +/- 1 MHz at -3 dBFS, 512 clocks | 28.7 (ff) | 31.5 | 31.5 (tt) | dB | extracted | modulator |
+| Bit-stream tone for a 90 mV peak differential input | -3.40 (ss) | -2.90 | -2.22 (ff) | dBFS | extracted | modulator |
+| Circuit's tone less the model's, same 512 clocks | +0.02 (ss) | +0.07 | +0.07 (tt) | dB | extracted and model | modulator |
+| Full scale (peak differential input for 0 dBFS) | 113.9 (ff) | 122.5 | 128.0 (ss) | mV | model | model |
+| Active supply current, VDDA + VDDD | 0.881 (ff) | 0.888 | 0.904 (ss) | mA | extracted | modulator |
+| Power-down supply current, clock running | | | 0.36 (ff) | uA | extracted | pd |
+| f0 after trim, error over 1.71 V to 1.89 V, -40 to 85 C | -0.65 | | +0.66 | % | extracted | trim |
+| f0 after a release from power-down, same codes | -0.65 | | +0.69 | % | extracted | trim |
+| Q after trim (ac) | 88.5 | | | | extracted | trim |
+| f0 drift with temperature, codes held | -0.086 | -0.076 | -0.068 | %/C | extracted | trim |
+| f0 spread before trim, sigma over mean | | 0.31 | | % | schematic, 30 samples | resonator |
+| Bias settling to 2% after PD falls | | 0.60 | 0.65 (ss) | us | extracted | wakeup |
 | Capacitor release, clock after PD falls | 56 | 56 | 56 | | extracted | modulator |
 | VALID, clock after PD falls | 64 | 64 | 64 | | extracted | modulator |
+| Chord Gm at the 0 dBFS node peak, over small-signal | 0.9884 (ff) | 0.9949 | 1.0233 (ss) | | schematic | gm_sweep |
+| DAC symbol charge difference over the node swing | | 0.071 | 0.092 (ff) | % of a symbol | schematic | dac |
 | Comparator offset, sigma | | 3.3 | | mV | schematic, 30 samples | comparator |
-| Input-referred noise density at f0 | 107 (ff) | 113 | 115 (ss) | nV/sqrt(Hz) | extracted, estimate from .noise | model |
-| Loop delay past one clock, comparator edge to DAC switching | 0.25 (ff) | 0.30 | 0.40 (ss) | ns | schematic | model |
+| Input-referred noise density at f0 | 107 (ff) | 112 | 115 (ss) | nV/sqrt(Hz) | extracted, estimate from .noise | model |
+| Loop delay past one clock, comparator edge to DAC switching | 0.29 (ff) | 0.37 | 0.51 (ss) | ns | schematic | model |
 
 The noise density is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in a transient, so the figure comes from a .noise run of the loaded resonator with the
@@ -89,9 +95,9 @@ reference current, so full scale moves with the process corner. The bit stream's
 
 | Corner | Full scale (mV peak differential) | Tone for 90 mV (dBFS) |
 |---|---|---|
-| tt | 122.7 | -2.95 |
-| ss | 128.3 | -3.36 |
-| ff | 114.1 | -2.32 |
+| tt | 122.5 | -2.90 |
+| ss | 128.0 | -3.40 |
+| ff | 113.9 | -2.22 |
 
 ## In the channel
 
@@ -196,7 +202,7 @@ n-th rising CLK edge after PD falls. If you release PD at a falling CLK edge, cl
 
 | Event | Clock | Time after PD falls |
 |---|---|---|
-| Gm bias within 2% of final | | 0.64 us at ss (limit 1.2 us) |
+| Gm bias within 2% of final | | 0.65 us at ss (limit 1.2 us) |
 | SHORT falls, resonator released | 56 | 1.30 us |
 | VALID rises | 64 | 1.48 us |
 
