@@ -2,10 +2,9 @@
 
 PYTHON ?= python3
 CONFIG := signoff/kaybandpass.toml
-TYPICAL_RUN := build/signoff/kaybandpass.sim.modulator/spec/modulator/tt
 export TMPDIR := /tmp
 
-.PHONY: all setup build sequencer layout layout-plot typical test flow signoff check crossings channel dout-study clean
+.PHONY: all setup build sequencer layout layout-plot typical test flow signoff check crossings channel dout-study degeneration-drift clean
 
 all: build
 
@@ -40,9 +39,9 @@ layout-plot: build/layout/resonator.gds | $(LAYOUT_PYTHON)
 	$(LAYOUT_PYTHON) layout/plot.py $< doc/resonator_layout.png
 
 # whole circuit at the typical corner, with its spectrum
+# A missed row is printed with its open item; only a run that leaves no bit stream fails here.
 typical: setup build
-	signoff sim $(CONFIG) modulator --corner tt
-	$(PYTHON) scripts/plot_spectrum.py $(TYPICAL_RUN)/bits.txt doc/spectrum_tt.png
+	$(PYTHON) scripts/typical.py
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -109,6 +108,10 @@ excess-delay: setup build
 # Whole circuit and model at -40 dBFS, outside CI
 low-level: setup build
 	signoff run sweeps/sweeps.toml
+
+# Gm cell drift with part of its degeneration in xhigh_po, on the kit's own ngspice library
+degeneration-drift:
+	$(PYTHON) scripts/degeneration_drift.py
 
 # What the bit stream shows of f0 and Q, on the ideal loop model
 dout-study: setup

@@ -309,8 +309,8 @@ Review of the signed-off design
        10 C, and the datasheet's trim procedure needs node B, which is not a pin.
      - The drift is printed by the trim bench and located: -0.042%/C from the degeneration
        resistors' temperature coefficient and -0.033%/C from the 2/gm share
-       (doc/notes/f0-temperature-drift.md). The kit offers no resistor with a negative
-       coefficient, so the 0.03%/C goal is not reached. FTRIM is chosen from DOUT alone by the
+       (doc/notes/f0-temperature-drift.md). The 0.03%/C goal is not reached (F3 below
+       corrects the reason first given here). FTRIM is chosen from DOUT alone by the
        least bit-stream noise in the channel (kaybandpass/dout_trim.py); no observable for QTRIM
        was found in the bit stream (doc/notes/dout-trim.md).
      - trim bench (f0_drift_pct_per_c); test_dout_trim.py on synthetic streams and on the

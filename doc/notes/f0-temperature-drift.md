@@ -28,11 +28,37 @@ kit's model.
 
 ## What can be cut
 
-Every resistor type that the kit offers here has a positive coefficient, so the resistor part
-cannot be cancelled by a series combination. Holding Gm over temperature would need a Gm tail
-current that rises by about 0.6%/C, far beyond what the tails' headroom allows at ss, and the
-macro takes its reference current from the receiver. The 0.03%/C goal is therefore not reached
-in this design. The datasheet states the drift and the band over which a code holds 1%, and the
-specification's own rule, codes chosen at each corner and temperature, covers the rest. A
-constant-gm bias from a resistor of the same kind would remove the mobility part, since Gm would
-then follow 1/R alone (about -0.05%/C), and is the lever for a later revision.
+The earlier text of this note said that every resistor of the kit has a positive coefficient. That
+is wrong. The body of res_xhigh_po has tc1 = -1.47e-3 in the kit's own ngspice library
+(sky130.lib.spice), about -0.15%/C, against +0.05%/C for res_high_po. The combined models that
+signoff's header includes make that body a voltage-dependent behavioural resistor whose
+coefficient ngspice drops, so a compensation built on it cannot show in a sign-off simulation.
+
+`make degeneration-drift` (scripts/degeneration_drift.py) judges one by an own check instead. It
+runs the gm_sweep bench at tt on the kit's library, at -40, 27 and 85 C, with each of the four
+degeneration branches split into res_high_po_0p69 and res_xhigh_po_0p69 in series, at the
+branch's value at 27 C:
+
+| Degeneration | Gm at -40, 27, 85 C (uS) | Gm drift (%/C) | Chord ratio at 27 C |
+|---|---|---|---|
+| high_po only | 109.47, 102.36, 97.34 | -0.0948 | 1.0979 |
+| 30% xhigh_po | 104.97, 101.43, 99.01 | -0.0470 | 1.1000 |
+| 45% xhigh_po | 103.30, 101.42, 100.32 | -0.0235 | 1.1001 |
+| 60% xhigh_po | 101.76, 101.48, 101.74 | -0.0002 | 1.1000 |
+
+f0 follows Gm/C and the MIM capacitors carry no coefficient, so about half of the degeneration in
+xhigh_po meets the 0.03%/C goal on the cell (a bowed curve at 60%). The chord ratio does not move
+with the split. Note that the kit's library reads the cell's chord ratio at 1.098 at tt where the
+sign-off models read 0.995 (gm_sweep), so the two model sets differ on the cell's large-signal
+curve, and the chord row stays judged on the sign-off models. Matching, from the kit's Pelgrom
+coefficients (0.0317 for res_high_po, 0.0347 for res_xhigh_po, over sqrt(w l)), moves one
+branch's sigma from 0.46% to about 0.58%, and f0's 0.31% sigma before trim has room for it. Noise
+was not simulated. The branch keeps its resistance, so its thermal noise is the same.
+
+The split is not in the drawn resonator yet. Every bench simulates the resonator from its
+extraction on the sign-off models, where xhigh_po is slow, has no coefficient and can settle on a
+false operating point of hundreds of volts, and its layout needs the kit's urpm layer, which the
+layout script does not draw yet. Until then the datasheet states the drift and the band over which
+a code holds 1%, and the specification's own rule, codes chosen at each corner and temperature,
+covers the rest. A Gm tail current that follows 1/R of the degeneration resistor would remove only
+the mobility part (about -0.05%/C left) and is the other lever, which chord Gm at ff also wants.
