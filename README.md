@@ -97,6 +97,10 @@ Run the whole circuit at the typical corner and plot its spectrum to `doc/spectr
 make typical
 ```
 
+It prints every row that the run judges. A missed row is printed with its open item from
+`signoff/pending`, and the spectrum is still drawn. The command fails only when the run itself
+fails, for example when a deck crashes or no bit stream is written.
+
 Run the measurement tests and the whole sign-off, as CI does:
 
 ```
