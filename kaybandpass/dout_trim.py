@@ -10,7 +10,7 @@ from kaybandpass import spectrum
 CHANNEL_HZ = 200e3
 SEGMENT = 8192
 FTRIM_CODES = 64
-FIT_CODES = 5
+FIT_CODES = 3
 COARSE_STEP = 8
 MAX_RECORDS = 32
 TONE_WINDOW_DB = 6.0
@@ -18,6 +18,28 @@ TONE_WINDOW_DB = 6.0
 
 class DoutTrimError(RuntimeError):
     pass
+
+
+def worst_f0_error(chosen, f0_at, target_hz):
+    """The f0 error of largest size that the chosen codes leave, as a share of target_hz.
+
+    chosen lists the code of each search, and f0_at maps each code to its f0 at every supply judged.
+    Returns the signed error with the code and the supply that give it.
+    """
+    if not chosen:
+        raise DoutTrimError("no search to judge")
+    worst = None
+    for code in chosen:
+        readings = f0_at.get(code)
+        if not readings:
+            raise DoutTrimError(f"no f0 measured at FTRIM={code}")
+        for volts, f0 in readings.items():
+            if f0 is None or not math.isfinite(f0) or f0 <= 0:
+                raise DoutTrimError(f"f0 at FTRIM={code}, {volts:g} V is {f0}")
+            error = f0 / target_hz - 1
+            if worst is None or abs(error) > abs(worst[0]):
+                worst = (error, code, volts)
+    return worst
 
 
 @dataclass
@@ -54,7 +76,7 @@ def channel_noise(bits, clock_hz, f_center_hz, tone_hz=None, channel_hz=CHANNEL_
     return noise
 
 
-def record_noise(bits, clock_hz, f_center_hz, tone_hz, tone_dbfs, window_db=TONE_WINDOW_DB):
+def record_noise(bits, clock_hz, f_center_hz, tone_hz, tone_dbfs, window_db=TONE_WINDOW_DB, segment=SEGMENT):
     """Channel noise of a record taken with a test tone, or infinity where the loop does not work.
 
     A loop far from fs/4 can sit in a pattern with little in the channel, so a record counts only
@@ -64,14 +86,19 @@ def record_noise(bits, clock_hz, f_center_hz, tone_hz, tone_dbfs, window_db=TONE
     if abs(tone - tone_dbfs) > window_db:
         return math.inf, tone
     try:
-        return channel_noise(bits, clock_hz, f_center_hz), tone
+        return channel_noise(bits, clock_hz, f_center_hz, segment=segment), tone
     except ValueError as error:
         if "no noise" not in str(error):
             raise
         return math.inf, tone
 
 
-def search(noise_at, codes=FTRIM_CODES, coarse_step=COARSE_STEP, fit_codes=FIT_CODES, max_records=MAX_RECORDS):
+def coarse_codes(codes=FTRIM_CODES, coarse_step=COARSE_STEP):
+    return list(range(coarse_step // 2, codes, coarse_step))
+
+
+def search(noise_at, codes=FTRIM_CODES, coarse_step=COARSE_STEP, fit_codes=FIT_CODES, max_records=MAX_RECORDS,
+           known=None):
     """Choose FTRIM for the least bit-stream noise in the channel around fs/4.
 
     noise_at(code) returns the channel noise power of a record taken at that code, or infinity for a
@@ -79,9 +106,15 @@ def search(noise_at, codes=FTRIM_CODES, coarse_step=COARSE_STEP, fit_codes=FIT_C
     where the resonator's f0 sits at fs/4 and rises on either side. The search scans the range in
     coarse steps, because far from fs/4 the loop does not work at all, then walks downhill from the
     best code in halving steps, fits a parabola to the noise over fit_codes codes about the lowest
-    one and keeps the code nearest its vertex, within that stretch.
+    one and keeps the code nearest its vertex, within that stretch. known holds records already
+    taken, by code, which the search uses in place of new ones.
     """
     measured = {}
+    for code, value in (known or {}).items():
+        value = float(value)
+        if np.isnan(value) or value <= 0:
+            raise DoutTrimError(f"record at FTRIM={code} gave noise {value}")
+        measured[int(code)] = value
 
     def noise(code):
         if code not in measured:
@@ -94,7 +127,7 @@ def search(noise_at, codes=FTRIM_CODES, coarse_step=COARSE_STEP, fit_codes=FIT_C
         return measured[code]
 
     # Scan the range coarsely
-    code = min(range(coarse_step // 2, codes, coarse_step), key=noise)
+    code = min(coarse_codes(codes, coarse_step), key=noise)
     if not np.isfinite(noise(code)):
         raise DoutTrimError(f"no working record in the coarse scan of {codes} codes")
 

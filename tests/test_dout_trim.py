@@ -109,3 +109,43 @@ def test_search_on_the_loop_model():
         return dout_trim.record_noise(run.decisions[64:], CLOCK_HZ, F0_HZ, F0_HZ + 1.5e6, -6.0)[0]
 
     assert dout_trim.search(noise_at).ftrim in (30, 31)
+
+
+# Judging the chosen codes by f0
+SS_F0 = {12: {1.71: 10.8066e6, 1.89: 10.7788e6}, 13: {1.71: 10.6589e6, 1.89: 10.6306e6}}
+
+
+def test_worst_f0_error_over_codes_and_supplies():
+    error, code, volts = dout_trim.worst_f0_error([13, 12, 13], SS_F0, F0_HZ)
+    assert error == pytest.approx(10.8066 / 10.7 - 1)
+    assert (code, volts) == (12, 1.71)
+    assert dout_trim.worst_f0_error([13], SS_F0, F0_HZ)[0] == pytest.approx(10.6306 / 10.7 - 1)
+
+
+@pytest.mark.parametrize("chosen, table", [
+    ([], SS_F0),
+    ([14], SS_F0),
+    ([13], {13: {1.71: float("nan"), 1.89: 10.63e6}}),
+    ([13], {13: {1.71: None}}),
+])
+def test_worst_f0_error_refuses_missing_or_garbled_f0(chosen, table):
+    with pytest.raises(dout_trim.DoutTrimError):
+        dout_trim.worst_f0_error(chosen, table, F0_HZ)
+
+
+def test_search_keeps_the_least_code_of_a_lopsided_notch():
+    # Channel noise of one ss record a code (dB a bin): far steeper on the low-f0 side
+    levels = {10: -35.7, 11: -42.2, 12: -45.4, 13: -49.2, 14: -38.8, 15: -30.6}
+    result = dout_trim.search(lambda code: 10 ** (levels.get(code, -10.0) / 10))
+    assert result.ftrim == 13
+
+
+def test_search_uses_the_records_it_is_given():
+    curve = parabola(20.2)
+    scan = {code: curve(code) for code in dout_trim.coarse_codes()}
+    asked = []
+    result = dout_trim.search(lambda code: asked.append(code) or curve(code), known=scan)
+    assert result.ftrim == 20
+    assert not set(asked) & set(scan)
+    with pytest.raises(dout_trim.DoutTrimError):
+        dout_trim.search(curve, known={4: float("nan")})
