@@ -20,6 +20,11 @@ NOISE_POINTS = 5
 COMPRESSION_LIMIT_V = 0.6
 COMPRESSION_ORDER = 4
 
+# Gm cell transfer with its outputs swung as the nodes swing, judged at the loop's amplitudes
+SWING_INPUT_STEP_V = 0.02
+SWING_OUTPUT_STEP_V = 0.2
+SWING_AMPLITUDES_V = np.linspace(0.02, COMPRESSION_LIMIT_V, 30)
+
 CLOCK_LEAD_CLOCKS = 6
 
 
@@ -86,23 +91,93 @@ def node_fit(resonator):
     return fit, density
 
 
-def compression(conditions):
-    """Chord curve of one Gm cell at its own common mode, from the gm_sweep deck."""
-    text = run_deck(conditions, "compression", [
-        "* Gm cell compression",
+def node_common_modes(resonator):
+    """Common mode of nodes A and B in the loaded resonator's operating point at its codes."""
+    ng = resonator.ng
+    ng.command("destroy all")
+    ng.command("save ap an bp bn")
+    ng.run("op")
+    levels = {name: float(np.real(ng.vector(name))[0]) for name in ("ap", "an", "bp", "bn")}
+    ng.command("destroy all")
+    ng.command("save all")
+    return (levels["ap"] + levels["an"]) / 2, (levels["bp"] + levels["bn"]) / 2
+
+
+def swing_deck(conditions, input_cm_v, table):
+    """The gm_sweep circuit with a floating source across the outputs, swept with the input."""
+    limit = COMPRESSION_LIMIT_V
+    resistors = [f"XR{side}{index} S{side}P S{side}N VSS sky130_fd_pr__res_high_po_0p69 l=68"
+                 for side in ("D", "L") for index in range(1, 5)]
+    return [
+        "* Gm cell transfer over input and output swing",
         f'.include "{conditions.header}"',
         f'.include "{conditions.netlist}"',
-        f'.include "{ROOT}/benches/gm_sweep.sp"',
-    ])
-    table = conditions.folder / "gm_curve.txt"
+        f'.include "{ROOT}/cells/bias.spice"',
+        f'.include "{ROOT}/cells/gm_cell.spice"',
+        "VSUP vsup 0 {vdd}",
+        "RSUP vsup VDDA 1",
+        "VGND VSS 0 0",
+        "VPD PD 0 0",
+        "IREF VDDA IBIAS 10u",
+        "XBIAS VDDA VSS PD IBIAS VBN VBNC VBT VBP VBPC VBPD VCM bias",
+        "XINV PDB PD VDDA VSS inverter_swing",
+        f"VCMI vcmi 0 {input_cm_v:.6f}",
+        "EDP vinp_src vcmi vd 0 0.5",
+        "EDN vinn_src vcmi vd 0 -0.5",
+        "VD vd 0 0",
+        "RIP vinp_src INP 200",
+        "RIN vinn_src INN 200",
+        "XDUT VDDA VSS PDB INP INN OUTP OUTN OUTP OUTN SDP SDN VBT VBPC VCM gm_cell",
+        "VOUT OUTP OUTN 0",
+        "XLOAD VDDA VSS PDB OUTP OUTN LP LN LP LN SLP SLN VBT VBPC VCM gm_cell",
+        *resistors,
+        "CLP LP 0 3p",
+        "CLN LN 0 3p",
+        ".subckt inverter_swing Y A VDD VSS",
+        "XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",
+        ".ends inverter_swing",
+        ".control",
+        "set num_threads=1",
+        f"dc VD {-limit} {limit} {SWING_INPUT_STEP_V} VOUT {-limit} {limit} {SWING_OUTPUT_STEP_V}",
+        "let iout = i(VOUT)",
+        f"wrdata {table} iout",
+        ".endc",
+        ".end",
+    ]
+
+
+def swing_ratios(conditions, name, input_cm_v):
+    """Loop chord ratios of one Gm cell with its input at input_cm_v, outputs swinging and the common-mode loop active."""
+    run_deck(conditions, name, swing_deck(conditions, input_cm_v, f"{name}.txt"))
+    table = conditions.folder / f"{name}.txt"
     if not table.exists():
-        raise SystemExit(f"gm_sweep wrote no curve: {text[-300:]}")
+        raise SystemExit(f"{name} deck wrote no curve")
     data = np.loadtxt(table)
-    if data.ndim != 2 or data.shape[1] < 2:
-        raise SystemExit("gm curve is garbled")
-    coefficients, error = model.fit_compression(data[:, 0], data[:, 1], COMPRESSION_LIMIT_V, COMPRESSION_ORDER)
-    chord = printed(text, "chord_ratio")
-    return coefficients, error, chord
+    limit = COMPRESSION_LIMIT_V
+    volts_in = np.round(np.arange(-limit, limit + SWING_INPUT_STEP_V / 2, SWING_INPUT_STEP_V), 9)
+    volts_out = np.round(np.arange(-limit, limit + SWING_OUTPUT_STEP_V / 2, SWING_OUTPUT_STEP_V), 9)
+    if data.ndim != 2 or data.shape != (volts_in.size * volts_out.size, 2):
+        raise SystemExit(f"swing curve is garbled: {data.shape} for {volts_out.size} sweeps of {volts_in.size}")
+    current = data[:, 1].reshape(volts_out.size, volts_in.size)
+    if not np.allclose(data[:volts_in.size, 0], volts_in, atol=1e-6):
+        raise SystemExit("swing curve does not follow its input sweep")
+    return parameters.loop_chord(volts_in, volts_out, current, SWING_AMPLITUDES_V)
+
+
+def swing_compression(conditions, resonator):
+    """One chord curve for the gyrator cells, each measured with its input at the common mode of the node that drives it.
+
+    The model has one curve for all three cells. Gm_in sees at most the 0 dBFS input of about 0.13 V,
+    where every curve lies within 0.1% of linear, so the curve is the mean of Gm_AB's and Gm_BA's.
+    """
+    node_a_cm, node_b_cm = node_common_modes(resonator)
+    ratios_ab = swing_ratios(conditions, "swing_ab", node_a_cm)
+    ratios_ba = swing_ratios(conditions, "swing_ba", node_b_cm)
+    ratios = (ratios_ab + ratios_ba) / 2
+    coefficients, error = parameters.fit_loop_compression(SWING_AMPLITUDES_V, ratios, COMPRESSION_ORDER)
+    at_half = [float(np.interp(0.5, SWING_AMPLITUDES_V, values)) for values in (ratios_ab, ratios_ba, ratios)]
+    return coefficients, error, (node_a_cm, node_b_cm), at_half, ratios
 
 
 def comparator(conditions):
@@ -186,9 +261,13 @@ def loop_parameters(conditions, resonator):
           f"C_B {fit.capacitance_b_f * 1e12:.4f} pF, Gm_in {fit.gm_in_s * 1e6:.2f} uS "
           f"({fit.gm_in_phase_deg:+.2f} deg), fit residual {fit.residual:.2e}, loss shared to hold Q "
           f"{fit.loss_shift_s * 1e6:+.3f} uS a node, gyrator scaled by {fit.coupling_scale:.5f}", flush=True)
-    coefficients, error, chord = compression(conditions)
-    print(f"  compression: chord ratio {chord:.4f} at 0.50 V, polynomial within {error * 100:.2f}% of the curve",
-          flush=True)
+    coefficients, error, common_modes, at_half, ratios = swing_compression(conditions, resonator)
+    print(f"  compression: node common modes A {common_modes[0]:.4f} V, B {common_modes[1]:.4f} V; chord ratio at "
+          f"0.50 V as the loop drives the cell {at_half[0]:.4f} for Gm_AB, {at_half[1]:.4f} for Gm_BA, mean "
+          f"{at_half[2]:.4f}; polynomial within {error * 100:.3f}% of the mean from {SWING_AMPLITUDES_V[0]:.2f} to "
+          f"{SWING_AMPLITUDES_V[-1]:.2f} V", flush=True)
+    print("  loop chord ratio: " + " ".join(f"{volts:.2f} V {ratio:.4f}" for volts, ratio in
+                                            zip(SWING_AMPLITUDES_V[4::5], ratios[4::5])), flush=True)
     offset, hysteresis = comparator(conditions)
     print(f"  comparator: offset {offset * 1e3:.3f} mV, hysteresis {hysteresis * 1e3:.3f} mV", flush=True)
     lead = clock_lead(conditions)

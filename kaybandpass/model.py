@@ -134,14 +134,17 @@ class Parameters:
         return self
 
     def chord(self, volts):
-        """Gm cell output over its small-signal Gm, in volts, from the measured chord curve."""
+        """Gm cell output over its small-signal Gm, in volts, from the measured chord curve.
+
+        Past the limit of the measured curve the chord ratio is held at its value there.
+        """
         volts = np.asarray(volts, dtype=float)
         limited = np.clip(volts, -self.compression_limit_v, self.compression_limit_v)
         square = limited * limited
         factor = np.ones_like(square)
         for order, coefficient in enumerate(self.compression, start=1):
             factor = factor + coefficient * square**order
-        return limited * factor
+        return volts * factor
 
     def flat(self):
         values = {}
@@ -205,35 +208,6 @@ def ideal(q=math.inf, f0_error=0.0, gm_s=100e-6, dac_a=10e-6, clock_hz=CLOCK_HZ)
     ).check()
 
 
-def fit_compression(volts, current, limit_v, order=3):
-    """Odd polynomial v (1 + c3 v^2 + c5 v^4 + ...) through a measured dc transfer, normalised to its slope at 0.
-
-    Returns the coefficients and the largest error of the fit as a share of the curve's peak.
-    """
-    volts = np.asarray(volts, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if volts.shape != current.shape or volts.size < 2 * order + 3 or not np.all(np.isfinite(current)):
-        raise ParameterError("compression curve is missing or garbled")
-    inside = np.abs(volts) <= limit_v
-    if np.count_nonzero(inside) < 2 * order + 3 or volts.min() > -limit_v / 2 or volts.max() < limit_v / 2:
-        raise ParameterError("compression curve does not cover its limit")
-
-    # Normalise to the small-signal slope at zero, from the points nearest it
-    near = np.argsort(np.abs(volts))[:5]
-    slope = np.polyfit(volts[near], current[near], 1)[0]
-    if slope == 0:
-        raise ParameterError("Gm cell has no gain at zero input")
-    normalised = (current - np.interp(0.0, volts, current)) / slope
-
-    # Fit the factor's even powers by least squares on v^(2k+1)
-    x, y = volts[inside], normalised[inside]
-    basis = np.column_stack([x ** (2 * k + 1) for k in range(1, order + 1)])
-    coefficients, *_ = np.linalg.lstsq(basis, y - x, rcond=None)
-    fitted = x + basis @ coefficients
-    error = float(np.max(np.abs(fitted - y)) / np.max(np.abs(y)))
-    return tuple(float(value) for value in coefficients), error
-
-
 @dataclass
 class Run:
     decisions: np.ndarray
@@ -264,11 +238,12 @@ def run(parameters, amplitude_v, frequency_hz, clocks, start_s=0.0, phase_rad=0.
     draws = generator.standard_normal(clocks * (substeps + 2)).tolist() if p.noise_v_per_rthz > 0 else None
     density = p.noise_v_per_rthz
 
+    # Hold the chord ratio past the limit of the measured curve
+    edge_ratio = float(p.chord(limit)) / limit
+
     def chord(v):
-        if v > limit:
-            v = limit
-        elif v < -limit:
-            v = -limit
+        if v > limit or v < -limit:
+            return v * edge_ratio
         square = v * v
         factor, power = 1.0, 1.0
         for coefficient in coefficients:

@@ -1,5 +1,6 @@
 """Loop parameters from block simulations"""
 
+import math
 from dataclasses import dataclass, replace
 
 import numpy as np
@@ -201,3 +202,75 @@ def dac_output_over_node(outputs):
         slopes[name] = float(np.polyfit(volts, charge, 1)[0])
     return replace(outputs[min(levels, key=abs)], rise_residual_c_per_v=slopes["rise_residual_c"],
                    fall_residual_c_per_v=slopes["fall_residual_c"])
+
+
+def _describing_weights(order):
+    """Fundamental of (A cos t)^(2k+1) over A^(2k+1), for k = 1 to order."""
+    return np.array([math.comb(2 * k + 1, k) / 4**k for k in range(1, order + 1)])
+
+
+def loop_chord(volts_in, volts_out, current, amplitude_v):
+    """Chord ratio of a Gm cell as the resonator drives it, from its dc transfer over input and output.
+
+    current[j, i] is the differential output current at input volts_in[i] and output volts_out[j].
+    In the loop the cell's output node swings a quarter period after its input, by as much, so the
+    input A cos t meets the output A sin t. The ratio is the fundamental in phase with the input
+    over that of the small-signal Gm at each amplitude.
+    """
+    volts_in = np.asarray(volts_in, dtype=float)
+    volts_out = np.asarray(volts_out, dtype=float)
+    current = np.asarray(current, dtype=float)
+    amplitude_v = np.atleast_1d(np.asarray(amplitude_v, dtype=float))
+    if (volts_in.ndim != 1 or volts_out.ndim != 1 or current.shape != (volts_out.size, volts_in.size)
+            or volts_in.size < 9 or volts_out.size < 5):
+        raise ParameterError("Gm transfer over input and output is missing or of the wrong shape")
+    if not np.all(np.isfinite(current)) or np.any(np.diff(volts_in) <= 0) or np.any(np.diff(volts_out) <= 0):
+        raise ParameterError("Gm transfer over input and output is garbled")
+    reach = min(-volts_in[0], volts_in[-1], -volts_out[0], volts_out[-1])
+    if np.any(amplitude_v <= 0) or np.any(amplitude_v > reach + 1e-12):
+        raise ParameterError(f"amplitudes must lie inside the measured {reach:.3f} V")
+
+    # Small-signal Gm at zero input and output
+    middle = int(np.argmin(np.abs(volts_out)))
+    near = np.argsort(np.abs(volts_in))[:5]
+    slope = np.polyfit(volts_in[near], current[middle, near], 1)[0]
+    if slope == 0:
+        raise ParameterError("Gm cell has no gain at zero input")
+
+    # Fundamental along the loop's circle, by bilinear interpolation on the grid
+    angle = np.linspace(0, 2 * np.pi, 256, endpoint=False)
+    ratios = []
+    for amplitude in amplitude_v:
+        x = amplitude * np.cos(angle)
+        y = amplitude * np.sin(angle)
+        column = np.clip(np.searchsorted(volts_in, x) - 1, 0, volts_in.size - 2)
+        row = np.clip(np.searchsorted(volts_out, y) - 1, 0, volts_out.size - 2)
+        u = (x - volts_in[column]) / (volts_in[column + 1] - volts_in[column])
+        w = (y - volts_out[row]) / (volts_out[row + 1] - volts_out[row])
+        value = ((1 - u) * (1 - w) * current[row, column] + u * (1 - w) * current[row, column + 1]
+                 + (1 - u) * w * current[row + 1, column] + u * w * current[row + 1, column + 1])
+        fundamental = 2 * np.mean(value * np.cos(angle))
+        ratios.append(fundamental / (slope * amplitude))
+    return np.array(ratios)
+
+
+def fit_loop_compression(amplitude_v, ratio, order=4):
+    """Odd polynomial v (1 + c3 v^2 + ...) whose fundamental over a sine matches the measured chord ratios.
+
+    Returns the coefficients and the largest error of the fitted ratio.
+    """
+    amplitude_v = np.asarray(amplitude_v, dtype=float)
+    ratio = np.asarray(ratio, dtype=float)
+    if amplitude_v.shape != ratio.shape or amplitude_v.size < order + 2 or not np.all(np.isfinite(ratio)):
+        raise ParameterError("chord ratios are missing or garbled")
+    basis = np.column_stack([amplitude_v ** (2 * k) for k in range(1, order + 1)]) * _describing_weights(order)
+    coefficients, *_ = np.linalg.lstsq(basis, ratio - 1, rcond=None)
+    error = float(np.max(np.abs(1 + basis @ coefficients - ratio)))
+    return tuple(float(value) for value in coefficients), error
+
+
+def describing_ratio(coefficients, amplitude_v):
+    """Fundamental over a sine of amplitude A of the odd polynomial, over A."""
+    amplitude_v = np.asarray(amplitude_v, dtype=float)
+    weights = _describing_weights(len(coefficients))
+    return 1 + sum(c * w * amplitude_v ** (2 * k) for k, (c, w) in enumerate(zip(coefficients, weights), start=1))

@@ -162,24 +162,6 @@ def test_garbled_parameter_fails(change):
         dataclasses.replace(model.ideal(q=120), **change).check()
 
 
-def test_compression_fit_recovers_a_tanh_cell():
-    volts = np.linspace(-0.6, 0.6, 121)
-    current = 2e-4 * np.tanh(volts / 2.0)
-    coefficients, error = model.fit_compression(volts, current, 0.6, order=4)
-    chord = model.ideal()
-    chord = dataclasses.replace(chord, compression=coefficients, compression_limit_v=0.6)
-    print(f"coefficients {coefficients}, fit error {error:.2e}")
-    assert error < 1e-3
-    assert float(chord.chord(0.46)) == pytest.approx(2.0 * np.tanh(0.23), rel=1e-3)
-    assert coefficients[0] == pytest.approx(-1 / 12, rel=0.05)
-
-
-def test_compression_fit_refuses_a_short_curve():
-    volts = np.linspace(-0.1, 0.1, 21)
-    with pytest.raises(model.ParameterError):
-        model.fit_compression(volts, volts * 1e-4, 0.6)
-
-
 def two_node_responses(values, frequency):
     s = 2j * np.pi * frequency
     ra = values.conductance_a_s / values.capacitance_a_f
@@ -308,3 +290,57 @@ def test_dac_residual_slope_needs_two_levels():
         parameters.dac_output_over_node({0.0: dac_at(1e-16, 1e-16)})
     with pytest.raises(model.ParameterError):
         parameters.dac_output_over_node({-0.5: dac_at(float("nan"), 0), 0.5: dac_at(0, 0)})
+
+
+# Chord curve as the loop drives the cell
+def cubic_cell(volts_in, volts_out, c3=0.1, gm=1e-4, output_s=1e-6):
+    x, y = np.meshgrid(volts_in, volts_out)
+    return gm * x * (1 + c3 * x * x) - output_s * y
+
+
+def test_loop_chord_of_a_cubic_cell():
+    # The fundamental of v + c v^3 over A cos t is A (1 + 3/4 c A^2), and the output term lies in quadrature
+    volts_in = np.linspace(-0.6, 0.6, 121)
+    volts_out = np.linspace(-0.6, 0.6, 13)
+    ratios = parameters.loop_chord(volts_in, volts_out, cubic_cell(volts_in, volts_out), [0.2, 0.5])
+    assert ratios == pytest.approx([1 + 0.75 * 0.1 * 0.04, 1 + 0.75 * 0.1 * 0.25], abs=2e-4)
+
+
+def test_loop_compression_fit_recovers_the_cubic():
+    amplitudes = np.linspace(0.02, 0.6, 30)
+    coefficients, error = parameters.fit_loop_compression(amplitudes, 1 + 0.75 * 0.1 * amplitudes**2, order=3)
+    assert coefficients == pytest.approx((0.1, 0.0, 0.0), abs=1e-9)
+    assert error < 1e-12
+    assert parameters.describing_ratio(coefficients, 0.5) == pytest.approx(1.01875)
+
+
+def test_loop_chord_refuses_a_garbled_grid():
+    volts_in = np.linspace(-0.6, 0.6, 121)
+    volts_out = np.linspace(-0.6, 0.6, 13)
+    current = cubic_cell(volts_in, volts_out)
+    current[6, 40] = np.nan
+    with pytest.raises(model.ParameterError):
+        parameters.loop_chord(volts_in, volts_out, current, [0.5])
+    with pytest.raises(model.ParameterError):
+        parameters.loop_chord(volts_in, volts_out, cubic_cell(volts_in, volts_out), [0.7])
+    with pytest.raises(model.ParameterError):
+        parameters.loop_chord(volts_in, volts_out[:5], cubic_cell(volts_in, volts_out), [0.5])
+    with pytest.raises(model.ParameterError):
+        parameters.fit_loop_compression([0.1, 0.2, 0.3], [1.0, 1.0, float("nan")], order=1)
+
+
+def test_chord_ratio_is_held_past_the_limit():
+    cell = dataclasses.replace(model.ideal(), compression=(0.2,), compression_limit_v=0.5)
+    assert float(cell.chord(0.3)) == pytest.approx(0.3 * (1 + 0.2 * 0.09))
+    assert float(cell.chord(1.5)) == pytest.approx(3 * float(cell.chord(0.5)))
+    assert float(cell.chord(-1.5)) == pytest.approx(-3 * float(cell.chord(0.5)))
+
+
+def test_loop_runs_on_past_the_limit():
+    # A linear curve measured only to 10 mV must leave the loop as it is; a clipped one would stop it
+    base = model.ideal(q=120)
+    short = dataclasses.replace(base, compression=(0.0,), compression_limit_v=0.01)
+    amplitude = base.full_scale_v() * 10 ** (-6 / 20)
+    first = model.run(base, amplitude, 11e6, 2048).decisions
+    second = model.run(short, amplitude, 11e6, 2048).decisions
+    assert np.array_equal(first, second)
