@@ -178,15 +178,25 @@ Node B is not a pin, so in the radio you can choose FTRIM from DOUT alone
 (`kaybandpass.dout_trim`):
 
 1. Apply a test tone outside the 200 kHz channel, for example -6 dBFS at 12.2 MHz.
-2. For each FTRIM code tried, record at least 16,384 bits of DOUT after VALID and take the mean
+2. For each FTRIM code tried, record 16,384 bits of DOUT after VALID and take the mean
    noise power per bin within 100 kHz of 10.7 MHz. A record whose test tone is not within 6 dB of
    its level counts as not working.
 3. Scan FTRIM in steps of 8 codes, then walk downhill from the quietest code in steps of 4, 2 and
-   1, and keep the code nearest the vertex of a parabola through five codes about the quietest.
+   1, and keep the code nearest the vertex of a parabola through the quietest code and its two
+   neighbours.
 
-The model bench runs this search at every corner, and its code lies within one step of the ac
-search's (row dout_trim). QTRIM cannot be chosen this way, because the channel noise hardly moves
-with Q between 60 and 170. Take QTRIM from characterisation at your corner and temperature. The
+The model bench runs this search eight times at every corner, each record with its own noise seed
+and tone phase, and judges it by the f0 error that the chosen code leaves over 1.71 to 1.89 V (row
+dout_trim, within 1%). Every search chose the ac search's code at tt, ss and ff, which leaves at
+worst +0.41%, -0.65% and -0.41%. The record must be long enough for the channel noise of one
+record to resolve the code: on the model at ss, eight searches with 8192 clocks a code or more all
+chose the right code, while at 4096 clocks one in eight chose its neighbour, which leaves +0.997%
+(doc/notes/dout-trim-f0-error.md). Use at least 8192 clocks a code, and 16,384 for margin. A die
+whose f0 falls midway between two codes can leave up to half a step plus the supply drift, which
+these runs do not cover.
+
+QTRIM cannot be chosen this way, because the channel noise hardly moves with Q between 60 and
+170. Take QTRIM from characterisation at your corner and temperature. The
 procedure has not been checked on the whole circuit on transistors, because each code needs a
 record far longer than a transient can give (doc/notes/dout-trim.md).
 

@@ -17,13 +17,14 @@ two noise seeds). The trim procedure in the package (kaybandpass/dout_trim.py) u
    from half-overlapping Blackman-Harris segments of 8192 clocks.
 3. Scan FTRIM in steps of 8 codes, because far from fs/4 the loop does not work at all, then walk
    downhill from the best code in steps of 4, 2 and 1.
-4. Fit a parabola in dB to five codes about the lowest and keep the code nearest its vertex.
+4. Fit a parabola in dB to the lowest code and its two neighbours and keep the code nearest its
+   vertex (five codes drew the vertex off the quietest code, doc/notes/dout-trim-f0-error.md).
 
 A record in which the test tone does not come out within 6 dB of its level is a loop that does not
 work, and counts as worse than any other. The model bench runs this search on the model at every
 corner, with each node's capacitance and loss taken linear in the code between node fits at the
-trimmed code and four codes away, and row dout_trim holds its code within one step of the ac
-search's. On the design before the DAC and bank changes, the first version of the search (without
+trimmed code and four codes away, and row dout_trim holds the f0 error that its chosen code leaves,
+worst over eight searches and over 1.71 to 1.89 V, within 1% (doc/notes/dout-trim-f0-error.md). On the design before the DAC and bank changes, the first version of the search (without
 the coarse scan) chose FTRIM 24 at tt, where the ac search chose 25 (-47.54 dB a bin at code 24
 with f0 +0.58%, -47.47 dB at 25 with f0 -0.54%), and 43 at ff, as the ac search did. At ss it
 stalled, because mid codes put f0 20% low, where no record carries the test tone, which is why
