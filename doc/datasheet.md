@@ -102,23 +102,31 @@ reference current, so full scale moves with the process corner. The bit stream's
 ## In the channel
 
 `make channel` runs the whole circuit at ss for 4096 clocks after VALID with a -3 dBFS tone
-83.6 kHz above f0 and judges it in the 200 kHz channel against the model at the same codes, tone
-and clocks. Its one run so far was made on the design before the bank was held on during the
-wake-up and before the DAC's switches were held in saturation. Its transient took 9921 s of one
-core (2.8 hours).
+83.6 kHz above f0 (129/512 of fs, 10.7836 MHz) and judges it in the 200 kHz channel against the
+model at the same codes, tone and clocks. The same bench was also run once at ff. Both runs were
+made on the design before VDDA's PMOS inputs were lengthened and the bank switches were given
+their own source line, with the loop model as it was before its Gm curve was refitted to the
+cells as the loop drives them. Each transient took about 4120 s of one core.
 
-| Figure | Transistors | Model without noise | Model with noise (16 seeds) |
-|---|---|---|---|
-| SNDR in 200 kHz | 58.9 dB | 47.2 dB | 51.7 dB |
-| SNDR in +/-1 MHz | 29.0 dB | | 29.1 dB (0.6 dB sigma) |
-| Image of the tone about f0 | -60.8 dBc | -49.9 dBc | -58.6 dBc |
+| Figure | ss, transistors | ss, model without noise | ff, transistors | ff, model without noise |
+|---|---|---|---|---|
+| SNDR in 200 kHz | 59.3 dB | 50.8 dB (57.1 dB, mean of 12 tone phases) | 59.3 dB | 57.4 dB (62.6 dB, mean of 12 phases) |
+| SNDR in +/-1 MHz | 29.9 dB | 29.7 dB (with noise, 16 seeds) | 32.1 dB | 30.7 dB |
+| Image of the tone about f0 (2 f0 - f_in) | -75.0 dBc | -52.3 dBc | -89.4 dBc | -59.3 dBc |
+| Third harmonic's alias (f0 - 3d) | -49.8 dBc | -43.4 dBc | -58.3 dBc | -57.6 dBc |
 
-In +/-1 MHz the model and the transistors agree within 0.1 dB over 4096 clocks. In the channel one
-record of 4096 clocks is one draw of a chaotic loop: the noiseless model read 45.9 to 65.1 dB over
-twelve tone phases and 47.1 to 60.4 dB over its noise seeds (`scripts/channel_spread.py`), and the
-transistors' 58.9 dB lies inside that spread. The channel SNDR that the specification binds is
-taken from the model over 65,536 clocks. The image reads near the noise in its bin in every
-column.
+A tone at f0 + d leaves an image at f0 - d, because the one-bit fs/4 loop mirrors the input about
+f0. The ideal loop leaves it at about -64 dBc for a -3 dBFS tone, and on this design the
+transistors' image lies below the channel's noise at ss and ff. Its third harmonic aliases to
+f0 - 3d. For d = 83.6 kHz that lies 251 kHz below f0, outside the channel, but for a tone within
+33 kHz of f0 the alias falls inside it. At tt a 4096-clock run of the design review read the
+image at -66.4 dBc, under the noise in the same bins (-65.9 dBc), and the alias at -61.9 dBc
+(Design review, section Review of the radio-state repairs, F7).
+
+In the channel one record of 4096 clocks is one draw of a chaotic loop: the noiseless model read
+50.8 to 66.4 dB over twelve tone phases at ss (`scripts/channel_spread.py`), and the transistors'
+59.3 dB lies above 58% of them. The channel SNDR that the specification binds is taken from the
+model over 65,536 clocks.
 
 ## Low input levels
 
