@@ -117,10 +117,15 @@ degeneration-drift:
 dout-study: setup
 	$(PYTHON) scripts/dout_trim_study.py
 
-# Whole circuit at ss for 4096 clocks, judged in the 200 kHz channel against the model, outside CI
+# Whole circuit at ss and ff for 4096 clocks, judged in the 200 kHz channel and in +/-1 MHz against the model,
+# outside CI
+CHANNEL_RUN := build/signoff/channel/spec/modulator_channel
 channel: setup build
 	signoff run sweeps/channel.toml; status=$$?; \
-	$(PYTHON) scripts/channel_spread.py build/signoff/channel/spec/modulator_channel/ss && exit $$status
+	for corner in ss ff; do \
+	  $(PYTHON) scripts/channel_spread.py $(CHANNEL_RUN)/$$corner || exit 1; \
+	  $(PYTHON) scripts/record_agreement.py $(CHANNEL_RUN)/$$corner || exit 1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
