@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Resonator trim bench"""
 
-from trimming import F0_HZ, QTRIM_BITS, SUPPLY_RANGE_V, Conditions, LoadedResonator, search
+from trimming import F0_HZ, FTRIM_BITS, QTRIM_BITS, SUPPLY_RANGE_V, Conditions, LoadedResonator, PumpedPlate, search
 from kaybandpass import trim
 
 # second temperature of the drift with the codes held, inside -40 to 85 C
@@ -72,13 +72,41 @@ low, high = SUPPLY_RANGE_V
 drift = (f0_at[high] - f0_at[low]) / F0_HZ / (high - low) * 100
 print(f"f0_drift_pct_per_v = {drift:.3f}")
 
+# Take the bank's relative step per code from the two furthest codes that the search measured
+rows = {}
+for (ftrim, qtrim, volts), found in resonator.found.items():
+    rows.setdefault((qtrim, volts), []).append((ftrim, found.f0_hz))
+row = sorted(max(rows.values(), key=lambda points: max(points)[0] - min(points)[0]))
+(low_code, low_f0), (high_code, high_f0) = row[0], row[-1]
+if high_code == low_code or high_f0 >= low_f0:
+    raise SystemExit("the search measured no two FTRIM codes with f0 falling, so the bank step is unknown")
+bank_step = (low_f0 - high_f0) / (high_f0 * high_code - low_f0 * low_code)
+
+# Count the off plates' pumped level in the f0 after release
+# The ringing transient ends microseconds after SHORT falls, long before the swing has pumped the
+# off plates, so their capacitance at the pumped level is taken from one unit and scaled by the
+# off units over the node's capacitance, which the bank step gives in units.
+pumped = PumpedPlate(conditions)
+plate_v = pumped.level()
+unit_on, (unit_off, unit_pumped) = pumped.capacitances([0.0, plate_v])
+if not (0 < unit_pumped < unit_on and 0 < unit_off < unit_on):
+    raise SystemExit(f"bank unit capacitances out of order: on {unit_on}, off {unit_off}, pumped {unit_pumped}")
+off_units = 2**FTRIM_BITS - 1 - result.ftrim
+pumped_shift = off_units * (unit_off - unit_pumped) * bank_step / ((unit_on - unit_off) * (1 + bank_step * result.ftrim))
+print(f"  off plate pumped to {plate_v * 1e3:.1f} mV: unit {unit_on * 1e15:.2f} fF on, {unit_off * 1e15:.4f} fF off, "
+      f"{unit_pumped * 1e15:.4f} fF pumped; bank step {bank_step * 100:.3f}% a code", flush=True)
+from_pumped = [(f0 * (1 + pumped_shift), q) for f0, q in from_ringing]
+print(f"plate_pumped_v = {plate_v:.4f}")
+print(f"f0_pumped_shift_pct = {pumped_shift * 100:.4f}")
+
 # Report the worst over the supply range
 worst = trim.worst_case(from_ac, F0_HZ)
 worst_ringing = trim.worst_case(from_ringing, F0_HZ)
+worst_pumped = trim.worst_case(from_pumped, F0_HZ)
 print(f"f0_error_pct = {worst.f0_error * 100:.4f}")
 print(f"q = {worst.q:.4g}")
 print(f"q_ring = {worst_ringing.q:.4g}")
-print(f"f0_release_error_pct = {worst_ringing.f0_error * 100:.4f}")
+print(f"f0_release_error_pct = {worst_pumped.f0_error * 100:.4f}")
 print(f"f0_release_shift_pct = {max(release_errors, key=abs):.4f}")
 print(f"ftrim = {result.ftrim}")
 print(f"qtrim = {result.qtrim}")

@@ -207,3 +207,105 @@ def search(resonator):
     resonator.set_supply(supply)
     resonator.set_codes(result.ftrim, result.qtrim)
     return result
+
+
+# One bank unit under the full-scale swing of its node (0.50 V peak differential on node A, so
+# 0.25 V a side)
+UNIT_SWING_V = 0.25
+UNIT_NODE_V = 1.1
+UNIT_DEVICES = ("XCAP0", "XM3")
+PLATE_SWEEP = "dc vplate -0.6 0.8 0.002"
+PHASES = 256
+
+
+def bank_unit_lines():
+    """The lowest bit's MIM unit and its switch, as the schematic sizes them."""
+    text = (ROOT / "cells" / "resonator.spice").read_text().replace("\n+", " ")
+    found = {}
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0] in UNIT_DEVICES:
+            model = next(index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
+            found[words[0]] = " ".join(word for word in words[model:] if not word.startswith(("m=", "mf=")))
+    missing = [name for name in UNIT_DEVICES if name not in found]
+    if missing:
+        raise SystemExit(f"bank unit not found in cells/resonator.spice: {', '.join(missing)}")
+    return [f"XC NODE PLATE {found['XCAP0']}", f"XM PLATE GATE 0 0 {found['XM3']}"]
+
+
+class PumpedPlate:
+    """Settled level of an off plate under the node swing, and what it does to the unit's capacitance.
+
+    The trim search's ac run sees an off plate at its dc level near VSS. In the running macro the
+    swing takes the plate below VSS at each trough, where the off switch conducts, and the plate's
+    mean rises until the charge that the switch and the junctions pass over one cycle is zero. The
+    currents at 10.7 MHz follow the plate voltage, so that level comes from the plate's dc current
+    against voltage averaged over one cycle of the swing, with no long transient. Both runs load
+    their own deck, so this comes after every run of the loaded resonator."""
+
+    def __init__(self, conditions):
+        self.conditions = conditions
+        self.ng = NgSpice()
+
+    def _load(self, title, plate_lines):
+        deck = [
+            f"* {title}",
+            f'.include "{self.conditions.header}"',
+            f"Vnode NODE 0 dc {UNIT_NODE_V} ac 1",
+            "Vgate GATE 0 dc 0",
+            *plate_lines,
+            *bank_unit_lines(),
+            ".end",
+        ]
+        self.ng.load(deck)
+
+    def _fixture(self):
+        """A 1 Gohm bias through which an ideal source sets the plate's dc level, a fixture of this
+        measurement only; at 10.7 MHz it adds nothing to the unit's capacitance."""
+        return ["Vbias BIAS 0 dc 0", "Rbias BIAS PLATE 1e9"]
+
+    def _ac(self):
+        self.ng.command("destroy all")
+        self.ng.run(f"ac lin 2 {F0_HZ:g} {F0_HZ * 1.001:g}")
+        capacitance = float(-np.mean(np.imag(self.ng.vector("vnode#branch"))) / (2 * np.pi * F0_HZ))
+        follows = float(np.mean(np.abs(self.ng.vector("plate"))))
+        return capacitance, follows
+
+    def level(self):
+        # Take the plate's dc current against its voltage with the switch off
+        self._load("bank unit plate current", ["Vplate PLATE 0 dc 0"])
+        self.ng.command("destroy all")
+        self.ng.run(PLATE_SWEEP)
+        volts = np.real(self.ng.vector("v-sweep"))
+        into_plate = np.real(self.ng.vector("vplate#branch"))
+        phase = np.sin(2 * np.pi * (np.arange(PHASES) + 0.5) / PHASES)
+
+        # Find the mean at which a cycle passes no charge, with the plate's share of the node swing
+        # taken at that mean
+        self._load("bank unit swing", self._fixture())
+        mean = 0.0
+        for _ in range(3):
+            self.ng.command(f"alter vbias dc = {mean:g}")
+            _, follows = self._ac()
+            swing = UNIT_SWING_V * follows
+            low, high = volts[0] + swing, volts[-1] - swing
+            net = lambda level: float(np.mean(np.interp(level + swing * phase, volts, into_plate)))
+            if not net(low) > 0 > net(high):
+                raise SystemExit(f"no settled plate level between {low:.3f} and {high:.3f} V")
+            for _ in range(40):
+                middle = (low + high) / 2
+                low, high = (middle, high) if net(middle) > 0 else (low, middle)
+            mean = (low + high) / 2
+        self.swing = swing
+        return mean
+
+    def capacitances(self, plate_levels):
+        """Capacitance that one unit puts on its node at 10.7 MHz: on, and off with its plate at each level."""
+        self._load("bank unit capacitance", self._fixture())
+        off = []
+        for volts in plate_levels:
+            self.ng.command(f"alter vbias dc = {volts:g}")
+            off.append(self._ac()[0])
+        self.ng.command("alter vbias dc = 0")
+        self.ng.command(f"alter vgate dc = {self.conditions.vdd:g}")
+        return self._ac()[0], off

@@ -78,59 +78,59 @@ XM68 BANK5 BANKB5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 
 * trim bank on AP
 XCAP0 AP TAP0 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=1 mf=1 $ binary bank unit, one FTRIM step stays under 1.7% of f0
-XM3 TAP0 BANK0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ one switch unit, RC per unit under 20 ps at ss
+XM3 TAP0 BANK0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ one switch unit, RC per unit 21 ps at ss, -40 C
 XCAP1 AP TAP1 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=2 mf=2 $ binary bank unit, one FTRIM step stays under 1.7% of f0
-XM4 TAP1 BANK1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 2 switch units, RC per unit under 20 ps at ss
+XM4 TAP1 BANK1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 2 switch units, RC per unit 21 ps at ss, -40 C
 XCAP2 AP TAP2 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=4 mf=4 $ binary bank unit, one FTRIM step stays under 1.7% of f0
-XM5 TAP2 BANK2 VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 4 switch units, RC per unit under 20 ps at ss
+XM5 TAP2 BANK2 VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 4 switch units, RC per unit 21 ps at ss, -40 C
 XCAP3 AP TAP3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=8 mf=8 $ binary bank unit, one FTRIM step stays under 1.7% of f0
-XM6 TAP3 BANK3 VSS VSS sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ 8 switch units, RC per unit under 20 ps at ss
+XM6 TAP3 BANK3 VSS VSS sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ 8 switch units, RC per unit 21 ps at ss, -40 C
 XCAP4 AP TAP4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=16 mf=16 $ binary bank unit, one FTRIM step stays under 1.7% of f0
-XM7 TAP4 BANK4 VSS VSS sky130_fd_pr__nfet_01v8 w=22.4 l=0.15 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ 16 switch units, RC per unit under 20 ps at ss
+XM7 TAP4 BANK4 VSS VSS sky130_fd_pr__nfet_01v8 w=22.4 l=0.15 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ 16 switch units, RC per unit 21 ps at ss, -40 C
 XCAP5 AP TAP5 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=32 mf=32 $ binary bank unit, one FTRIM step stays under 1.7% of f0
-XM8 TAP5 BANK5 VSS VSS sky130_fd_pr__nfet_01v8 w=44.8 l=0.15 ad=12.992 as=12.992 pd=90.18 ps=90.18 $ 32 switch units, RC per unit under 20 ps at ss
+XM8 TAP5 BANK5 VSS VSS sky130_fd_pr__nfet_01v8 w=44.8 l=0.15 ad=12.992 as=12.992 pd=90.18 ps=90.18 $ 32 switch units, RC per unit 21 ps at ss, -40 C
 
 * trim bank on AN
 XCAN0 AN TAN0 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=1 mf=1 $ binary bank unit, one FTRIM step stays under 1.7% of f0
-XM9 TAN0 BANK0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ one switch unit, RC per unit under 20 ps at ss
+XM9 TAN0 BANK0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ one switch unit, RC per unit 21 ps at ss, -40 C
 XCAN1 AN TAN1 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=2 mf=2 $ binary bank unit, one FTRIM step stays under 1.7% of f0
-XM10 TAN1 BANK1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 2 switch units, RC per unit under 20 ps at ss
+XM10 TAN1 BANK1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 2 switch units, RC per unit 21 ps at ss, -40 C
 XCAN2 AN TAN2 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=4 mf=4 $ binary bank unit, one FTRIM step stays under 1.7% of f0
-XM11 TAN2 BANK2 VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 4 switch units, RC per unit under 20 ps at ss
+XM11 TAN2 BANK2 VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 4 switch units, RC per unit 21 ps at ss, -40 C
 XCAN3 AN TAN3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=8 mf=8 $ binary bank unit, one FTRIM step stays under 1.7% of f0
-XM12 TAN3 BANK3 VSS VSS sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ 8 switch units, RC per unit under 20 ps at ss
+XM12 TAN3 BANK3 VSS VSS sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ 8 switch units, RC per unit 21 ps at ss, -40 C
 XCAN4 AN TAN4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=16 mf=16 $ binary bank unit, one FTRIM step stays under 1.7% of f0
-XM13 TAN4 BANK4 VSS VSS sky130_fd_pr__nfet_01v8 w=22.4 l=0.15 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ 16 switch units, RC per unit under 20 ps at ss
+XM13 TAN4 BANK4 VSS VSS sky130_fd_pr__nfet_01v8 w=22.4 l=0.15 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ 16 switch units, RC per unit 21 ps at ss, -40 C
 XCAN5 AN TAN5 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=32 mf=32 $ binary bank unit, one FTRIM step stays under 1.7% of f0
-XM14 TAN5 BANK5 VSS VSS sky130_fd_pr__nfet_01v8 w=44.8 l=0.15 ad=12.992 as=12.992 pd=90.18 ps=90.18 $ 32 switch units, RC per unit under 20 ps at ss
+XM14 TAN5 BANK5 VSS VSS sky130_fd_pr__nfet_01v8 w=44.8 l=0.15 ad=12.992 as=12.992 pd=90.18 ps=90.18 $ 32 switch units, RC per unit 21 ps at ss, -40 C
 
 * trim bank on BP
 XCBP0 BP TBP0 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=1 mf=1 $ binary bank unit, one FTRIM step stays under 1.7% of f0
-XM15 TBP0 BANK0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ one switch unit, RC per unit under 20 ps at ss
+XM15 TBP0 BANK0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ one switch unit, RC per unit 21 ps at ss, -40 C
 XCBP1 BP TBP1 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=2 mf=2 $ binary bank unit, one FTRIM step stays under 1.7% of f0
-XM16 TBP1 BANK1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 2 switch units, RC per unit under 20 ps at ss
+XM16 TBP1 BANK1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 2 switch units, RC per unit 21 ps at ss, -40 C
 XCBP2 BP TBP2 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=4 mf=4 $ binary bank unit, one FTRIM step stays under 1.7% of f0
-XM17 TBP2 BANK2 VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 4 switch units, RC per unit under 20 ps at ss
+XM17 TBP2 BANK2 VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 4 switch units, RC per unit 21 ps at ss, -40 C
 XCBP3 BP TBP3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=8 mf=8 $ binary bank unit, one FTRIM step stays under 1.7% of f0
-XM18 TBP3 BANK3 VSS VSS sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ 8 switch units, RC per unit under 20 ps at ss
+XM18 TBP3 BANK3 VSS VSS sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ 8 switch units, RC per unit 21 ps at ss, -40 C
 XCBP4 BP TBP4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=16 mf=16 $ binary bank unit, one FTRIM step stays under 1.7% of f0
-XM19 TBP4 BANK4 VSS VSS sky130_fd_pr__nfet_01v8 w=22.4 l=0.15 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ 16 switch units, RC per unit under 20 ps at ss
+XM19 TBP4 BANK4 VSS VSS sky130_fd_pr__nfet_01v8 w=22.4 l=0.15 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ 16 switch units, RC per unit 21 ps at ss, -40 C
 XCBP5 BP TBP5 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=32 mf=32 $ binary bank unit, one FTRIM step stays under 1.7% of f0
-XM20 TBP5 BANK5 VSS VSS sky130_fd_pr__nfet_01v8 w=44.8 l=0.15 ad=12.992 as=12.992 pd=90.18 ps=90.18 $ 32 switch units, RC per unit under 20 ps at ss
+XM20 TBP5 BANK5 VSS VSS sky130_fd_pr__nfet_01v8 w=44.8 l=0.15 ad=12.992 as=12.992 pd=90.18 ps=90.18 $ 32 switch units, RC per unit 21 ps at ss, -40 C
 
 * trim bank on BN
 XCBN0 BN TBN0 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=1 mf=1 $ binary bank unit, one FTRIM step stays under 1.7% of f0
-XM21 TBN0 BANK0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ one switch unit, RC per unit under 20 ps at ss
+XM21 TBN0 BANK0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ one switch unit, RC per unit 21 ps at ss, -40 C
 XCBN1 BN TBN1 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=2 mf=2 $ binary bank unit, one FTRIM step stays under 1.7% of f0
-XM22 TBN1 BANK1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 2 switch units, RC per unit under 20 ps at ss
+XM22 TBN1 BANK1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 2 switch units, RC per unit 21 ps at ss, -40 C
 XCBN2 BN TBN2 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=4 mf=4 $ binary bank unit, one FTRIM step stays under 1.7% of f0
-XM23 TBN2 BANK2 VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 4 switch units, RC per unit under 20 ps at ss
+XM23 TBN2 BANK2 VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 4 switch units, RC per unit 21 ps at ss, -40 C
 XCBN3 BN TBN3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=8 mf=8 $ binary bank unit, one FTRIM step stays under 1.7% of f0
-XM24 TBN3 BANK3 VSS VSS sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ 8 switch units, RC per unit under 20 ps at ss
+XM24 TBN3 BANK3 VSS VSS sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ 8 switch units, RC per unit 21 ps at ss, -40 C
 XCBN4 BN TBN4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=16 mf=16 $ binary bank unit, one FTRIM step stays under 1.7% of f0
-XM25 TBN4 BANK4 VSS VSS sky130_fd_pr__nfet_01v8 w=22.4 l=0.15 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ 16 switch units, RC per unit under 20 ps at ss
+XM25 TBN4 BANK4 VSS VSS sky130_fd_pr__nfet_01v8 w=22.4 l=0.15 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ 16 switch units, RC per unit 21 ps at ss, -40 C
 XCBN5 BN TBN5 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 m=32 mf=32 $ binary bank unit, one FTRIM step stays under 1.7% of f0
-XM26 TBN5 BANK5 VSS VSS sky130_fd_pr__nfet_01v8 w=44.8 l=0.15 ad=12.992 as=12.992 pd=90.18 ps=90.18 $ 32 switch units, RC per unit under 20 ps at ss
+XM26 TBN5 BANK5 VSS VSS sky130_fd_pr__nfet_01v8 w=44.8 l=0.15 ad=12.992 as=12.992 pd=90.18 ps=90.18 $ 32 switch units, RC per unit 21 ps at ss, -40 C
 
 * reset switches
 XM27 AP SHORT AN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kilohm empties the node pair well within 56 clocks
