@@ -35,11 +35,11 @@ seconds.
 
 ## The quiet line that was tried
 
-The plan's first choice put the bank switches' sources on a quiet line of 0.3 to 0.4 V with the off
-gates at VSS, so that a trough at about line minus 0.24 V would never take an off switch below
-its source. The line came from a divider of five res_high_po_0p69 units (l = 26 um, about 12 kohm
-each) under a 10/0.5 PMOS whose gate took PD. It read 0.355 V at tt, 0.337 V at ss and 1.71 V, and
-0.372 V at ff and 1.89 V, and drew 30 uA running. With its source on
+The architecture (section Trim) names two fixes. The first puts the bank switches' sources on a quiet line of 0.3 to 0.4 V with the off
+gates at VSS, so that a trough at about line minus 0.24 V never takes an off switch below
+its source. The line came from a divider of five res_high_po_0p69 units (l = 26 um, 11.6 kohm
+each at ff) under a 10/0.5 PMOS whose gate took PD. It read 0.355 V at tt, 0.337 V at ss and 1.71 V, and
+0.372 V at ff and 1.89 V, and drew 32 uA running at ff. With its source on
 the line the switch lost gate drive: one 1.4 um unit read 844 ohm at ss, -40 C (33.1 ps with the
 39.24 fF unit at cap high), against 539 ohm (21.2 ps) on VSS, so each unit's switch was doubled
 to 2.8 um (398 ohm, 15.6 ps).
