@@ -60,6 +60,10 @@ PATTERN = pattern((0.0,))
 
 OUTPUTS = {"a": ("ap", "an"), "b": ("bp", "bn")}
 
+# The DAC is still a schematic, so its steering switches are read through device probes
+SWITCHES = {output: tuple(f"@m.xdac.xm{output}{index}.msky130_fd_pr__nfet_01v8[id]" for index in (5, 6))
+            for output in OUTPUTS}
+
 
 def decision_levels(vddd, symbols):
     """PWL input of the latch inverter, which sets up the decision for clock k a quarter clock after edge k - 1."""
@@ -143,7 +147,8 @@ def deck(conditions, levels):
           for pair in OUTPUTS.values() for name, sign in zip(pair, (1, -1))],
         "",
         ".save v(CLKD) v(Q) v(QB) v(xdac.ca) v(xdac.cb) "
-        + " ".join(f"i(vload_{name})" for pair in OUTPUTS.values() for name in pair),
+        + " ".join(f"i(vload_{name})" for pair in OUTPUTS.values() for name in pair) + " "
+        + " ".join(probe for pair in SWITCHES.values() for probe in pair),
         f".tran 5p {stop:.6e} 0 {MAX_STEP_S}",
         ".control",
         "run",
@@ -167,6 +172,7 @@ def simulate(conditions, levels=(0.0,)):
     print(f"transient took {time.time() - start:.0f} s", flush=True)
     names = ["time", "v(clkd)", "v(q)", "v(xdac.ca)", "v(xdac.cb)"]
     names += [f"i(vload_{name})" for pair in OUTPUTS.values() for name in pair]
+    names += [f"i({probe})" for pair in SWITCHES.values() for probe in pair]
     data = raw.read_vectors(folder / "dac.raw", names)
     return {name: np.real(values) for name, values in data.items()}
 
@@ -288,14 +294,24 @@ def measure(conditions):
     figures["tail_rest_max_v"] = float(np.max(quiet))
     figures["tail_min_v"] = float(np.min(tails))
     figures["tail_dip_mv"] = (float(np.max(quiet)) - float(np.min(tails))) * 1e3
+
+    # off switch's current in mid-symbol as a share of its tail, worst clock
+    for output, probes in SWITCHES.items():
+        first, second = (np.abs(np.interp(middle[FIRST_MEASURED:], time_s, data[f"i({probe})"])) for probe in probes)
+        tail = first + second
+        if np.min(tail) < 15e-6 or np.max(tail) > 25e-6:
+            raise SystemExit(f"output {output.upper()} switch pair carries {np.min(tail) * 1e6:.3g} to "
+                             f"{np.max(tail) * 1e6:.3g} uA, not its 20 uA tail")
+        figures[f"dac_{output}_off_leakage_pct"] = float(np.max(np.minimum(first, second) / tail)) * 100
+    figures["off_leakage_pct"] = max(figures["dac_a_off_leakage_pct"], figures["dac_b_off_leakage_pct"])
     return figures
 
 
 def main():
     conditions = Conditions()
     levels = ", ".join(f"{level:+g}" for level in NODE_LEVELS_V)
-    print(f"DAC symbols at {conditions}: {len(pattern(NODE_LEVELS_V))} clocks, node pairs at {levels} V about VCM",
-          flush=True)
+    print(f"DAC symbols at {conditions}, VDDD {conditions.vddd:g} V: {len(pattern(NODE_LEVELS_V))} clocks, "
+          f"node pairs at {levels} V about VCM", flush=True)
     figures = measure(conditions)
     for name, value in figures.items():
         if not np.isfinite(value):

@@ -13,11 +13,12 @@ Vbias bias_source 0 {vdd}
 Rbias bias_source VDDA_BIAS 1
 
 * ideal reference current, tree active, DOUT = 1 held on the DAC
+* Q follows VDDD through a gain that the control block sets to 0 for the other symbol.
 Iref VDDA IBIAS 10u
 Vpd PD 0 0
 Vpdb PDB 0 {vdd}
-Vq Q 0 {vddd}
-Vqb QB 0 0
+Eq Q 0 vddd_source 0 1
+Eqb QB 0 vddd_source Q 1
 
 * Node pair about a common mode that the cell's own loop sets. Vout and Vin give the
 * single-ended excursion, mirrored onto the other side.
@@ -109,7 +110,38 @@ end
 foreach device xbias.xm4.$nfet xbias.xm5.$nfet xbias.xm6.$nfet xbias.xm7.$nfet xbias.xm10.$nfet xbias.xm14.$nfet xbias.xm15.$nfet xbias.xm8.$pfet xbias.xm9.$pfet xbias.xm12.$pfet xbias.xm13.$pfet xbias.xm16.$pfet xbias.xm17.$pfet
   save @m.$device$vds @m.$device$vdsat
 end
+
+* steering switches, the on one of each pair at the node trough with its gate at VH
+* The DAC is still a schematic, so its switches are read through device probes. The first sweep holds
+* DOUT = 0, and its margin is kept in a variable because the next sweep starts a new plot.
+foreach device xdac.xma5.$nfet xdac.xma6.$nfet xdac.xmb5.$nfet xdac.xmb6.$nfet
+  save @m.$device$vds @m.$device$vdsat
+end
+save v(xdac.gp) v(xdac.gn) v(xdac.vh)
+alter @eq[gain] = 0
 dc Vout -0.25 0.25 0.0625 Vin -0.25 0.25 0.0625
+let headroom_switch_mv = 1e4
+foreach device xdac.xma5.$nfet xdac.xmb5.$nfet
+  let margin = -1e6
+  let margin = vecmin(abs(@m.$device$vds) - abs(@m.$device$vdsat)) * 1e3
+  let headroom_switch_mv = (margin lt headroom_switch_mv) * margin + (margin ge headroom_switch_mv) * headroom_switch_mv
+end
+let switch_gate_dout0_v = vecmin(v(xdac.gp))
+print switch_gate_dout0_v
+set switch_dout0_mv = $&headroom_switch_mv
+alter @eq[gain] = 1
+
+* every device with DOUT = 1
+dc Vout -0.25 0.25 0.0625 Vin -0.25 0.25 0.0625
+let headroom_dac_switch_mv = $switch_dout0_mv
+foreach device xdac.xma6.$nfet xdac.xmb6.$nfet
+  let margin = -1e6
+  let margin = vecmin(abs(@m.$device$vds) - abs(@m.$device$vdsat)) * 1e3
+  let headroom_dac_switch_mv = (margin lt headroom_dac_switch_mv) * margin + (margin ge headroom_dac_switch_mv) * headroom_dac_switch_mv
+end
+let switch_gate_dout1_v = vecmin(v(xdac.gn))
+let vh_v = vecmin(v(xdac.vh))
+print switch_gate_dout1_v vh_v
 let headroom_gm_tail_mv = 1e4
 foreach device xgm.xm3.$nfet xgm.xm4.$nfet xgm.xm11.$nfet xgm.xm12.$nfet xgm.xm15.$nfet xgm.xm16.$nfet
   let margin = -1e6
@@ -138,8 +170,9 @@ let headroom_mv = headroom_gm_tail_mv
 let headroom_mv = (headroom_gm_cascode_mv lt headroom_mv) * headroom_gm_cascode_mv + (headroom_gm_cascode_mv ge headroom_mv) * headroom_mv
 let headroom_mv = (headroom_dac_mv lt headroom_mv) * headroom_dac_mv + (headroom_dac_mv ge headroom_mv) * headroom_mv
 let headroom_mv = (headroom_bias_mv lt headroom_mv) * headroom_bias_mv + (headroom_bias_mv ge headroom_mv) * headroom_mv
+let headroom_mv = (headroom_dac_switch_mv lt headroom_mv) * headroom_dac_switch_mv + (headroom_dac_switch_mv ge headroom_mv) * headroom_mv
 echo "headroom sweep done"
-print headroom_mv headroom_gm_tail_mv headroom_gm_cascode_mv headroom_dac_mv headroom_bias_mv
+print headroom_mv headroom_gm_tail_mv headroom_gm_cascode_mv headroom_dac_mv headroom_dac_switch_mv headroom_bias_mv
 
 * start-up after power-down
 save @m.xgm_s.xm3.$nfet$id @m.xgm_s.xm4.$nfet$id @m.xdac_s.xma1.$nfet$id @m.xdac_s.xma7.$pfet$id

@@ -30,9 +30,10 @@ Vin VIN 0 1.0
 Rinp VIN VINP 200
 Rinn VIN VINN 200
 
-* macros at mid trim codes, DOUT loaded as in use
-Xdut1 VDDA1 VDDD1 0 VINP VINN IBIAS1 CLK PD 0 0 0 0 0 VDDD1 0 0 0 VDDD1 DOUT1 VALID1 kaybandpass
-Xdut0 VDDA0 VDDD0 0 VINP VINN IBIAS0 CLK PD 0 0 0 0 0 VDDD0 0 0 0 VDDD0 DOUT0 VALID0 kaybandpass
+* macros at FTRIM = 32 and QTRIM = 15, DOUT loaded as in use
+* Every QTRIM bit is high because the Q cell's code inputs leak most there when VDDD is the lower supply.
+Xdut1 VDDA1 VDDD1 0 VINP VINN IBIAS1 CLK PD 0 0 0 0 0 VDDD1 VDDD1 VDDD1 VDDD1 VDDD1 DOUT1 VALID1 kaybandpass
+Xdut0 VDDA0 VDDD0 0 VINP VINN IBIAS0 CLK PD 0 0 0 0 0 VDDD0 VDDD0 VDDD0 VDDD0 VDDD0 DOUT0 VALID0 kaybandpass
 Cdout1 DOUT1 0 50f
 Cdout0 DOUT0 0 50f
 Xreceiver1 CLK DOUT1 0 0 RECEIVER RECEIVER received1 sky130_fd_sc_hd__dfxtp_1

@@ -2,7 +2,7 @@
 .subckt bias VDDA VSS PD IBIAS VBN VBNC VBT VBP VBPC VBPD VCM
 
 * power-down inverter
-XM1 PDB PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, drives only the clamp gates
+XM1 PDB PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so a PD high at VDDD 0.18 V under VDDA leaves it off
 XM2 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter, drives only the clamp gates
 
 * Gm tail reference
@@ -40,7 +40,7 @@ XM17 VBNC VBPD PC VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.5
 XM18 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long diode leaves the NMOS unit its saturation voltage
 
 * common-mode reference
-XM19 VT PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ divider switch
+XM19 VT PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ divider switch, long against the VDDD-level PD, wide for the drop of the short one
 XR1 VT VCM VSS sky130_fd_pr__res_high_po_0p35 l=72 $ VCM at 0.625 of VDDA, 10 uA, which splits the headroom between the NMOS tails at ss and the PMOS cascodes at ff
 XR2 VCM VSS VSS sky130_fd_pr__res_high_po_0p35 l=120 $ also pulls VCM to VSS in power-down
 

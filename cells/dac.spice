@@ -32,14 +32,15 @@ XG4 gn u VL VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 * VH is a replica switch's gate-source voltage above a fixed share of VDDA, so the on switch's
 * source, the tail node, sits there and not at the node. The share tracks the node's common mode,
 * and the replica takes out the switch's threshold over the corners.
-XH1 VHT PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ string switch, opens in power-down
+XH1 VHT PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ string switch, long against the VDDD-level PD, wide for the drop of the short one
 XH2 VHT VH VSS sky130_fd_pr__res_high_po_0p35 l=45 $ with XH4, puts the replica's source at about 0.55 of VDDA less its gate drop
 XH3 VH VH VHS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half a switch at about half its current, so at its current density
 XH4 VHS VSS VSS sky130_fd_pr__res_high_po_0p35 l=54 $ sets the tail node, about 10 uA in the string
 XH5 VH VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1 $ holds VH while the gates draw their charge
 
 * low gate level
-XL1 VL VL VDDD VDDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, puts VL one PMOS gate drop under VDDD
+* VL hangs from VDDA like VH, so the off switch's gate drive does not move when VDDD runs apart from VDDA.
+XL1 VL VL VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, puts VL one PMOS gate drop under VDDA
 XL2 VL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 2 uA, off in power-down
 XL3 VL VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1 $ holds VL while the gates dump their charge
 
