@@ -10,10 +10,10 @@ XC1 QB VSS sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=1 $ evens the loads on Q and
 * The NAND pair lets u rise before d falls and d rise before u falls, so the gate drivers below
 * never fight. Both symbols then start on a QB edge. The rise takes one stage more than the fall,
 * and the slow stack in the u pull-down makes up for it.
-XU1 u QB VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ sets the rise path, balanced against XU3
+XU1 u QB VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=3.7 l=0.15 ad=1.073 as=1.073 pd=7.98 ps=7.98 $ rise path, its width moves tt and ss more than ff and so evens the corners
 XU2 u d VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch feedback
-XU3 u QB xu VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ slow stack, delays the fall path; width balances the symbols with the gates at VH
-XU4 xu d VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as XU3
+XU3 u QB xu VSS sky130_fd_pr__nfet_01v8 w=1.57 l=0.15 ad=0.4553 as=0.4553 pd=3.72 ps=3.72 $ slow stack, delays the fall path; its width centres the symbols over the corners
+XU4 xu d VSS VSS sky130_fd_pr__nfet_01v8 w=1.57 l=0.15 ad=0.4553 as=0.4553 pd=3.72 ps=3.72 $ as XU3
 XD1 d Q VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Q leads QB, so its speed does not matter
 XD2 d u VDDD VDDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch feedback
 XD3 d Q xd VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast stack, d falls soon after u rises
