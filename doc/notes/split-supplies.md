@@ -27,7 +27,9 @@ stage there is driven from the other supply.
 The pd bench holds FTRIM = 32 and QTRIM = 15, because the Q cell's code inputs leak most with every
 bit high. The figures below come from `signoff sim signoff/kaybandpass.toml pd --corner ff --at
 vdd=... --at vddd=...` (85 C, res and cap low), with the resonator extracted and every other block
-a schematic. The run log shows both parameters in the header. Currents are in uA.
+a schematic. The run log shows both parameters in the header. Both designs were run on the bench
+with QTRIM = 15 (with the earlier QTRIM = 8 the original design read 2.052 uA in total with VDDD
+low). Currents are in uA.
 
 | VDDA / VDDD | Design | powerdown_current | pd_analog (VDDA) | VDDD | pd_clock_path | pd_sequencer |
 |---|---|---|---|---|---|---|
@@ -44,39 +46,42 @@ The 2.05 uA left on VDDA with VDDD at 1.71 V belongs to the resonator and the Q 
 power-down inverter XM1, bank NOR inputs on FTRIM and code inverters XM7 to XM13 are still
 l = 0.15 devices. A scratch copy with those devices at l = 0.5, simulated from schematics, read
 0.0017 uA on VDDA and 0.095 uA in total with VDDD low, and 0.0011 uA and 0.131 uA with VDDA low.
-The same run without that edit read 2.052 uA on VDDA, so the extraction does not move the figure.
+Without that edit the schematics read 2.052 uA on VDDA, against 2.051 uA with the resonator
+extracted.
 Until the resonator's change lands, powerdown_current and pd_analog miss at VDDA 1.89 V and
 VDDD 1.71 V.
 
 ## DAC edge balance
 
 At equal supplies VL does not move, and with VL from VDDA the dac bench read 0.0715%, 0.0692% and
-0.0924% of a symbol at tt, ss and ff. The split cases then read 0.1025% (VDDD low) and 0.1091%
-(VDDA low), against 0.0909% and 0.1531% in the original design, and the limit is 0.1%. The latch
-was re-balanced. XU1 went from 2.8 to 3.7 um, which moves tt and ss about twice as far as ff and
-so brings the corners together, and the slow stack XU3 and XU4 went from 1.3 to 1.57 um, which
-shifts every corner by about the same amount.
+0.0924% of a symbol at tt, ss and ff, against 0.0714%, 0.0710% and 0.0925% before. The split cases
+then read 0.1025% (VDDD low) and 0.1091% (VDDA low), against 0.0909% and 0.1531% before, and the
+limit is 0.1%. The latch was re-balanced. XU1 went from 2.8 to 3.7 um, which moves tt and ss about
+twice as far as ff and so brings the corners together, and the slow stack XU3 and XU4 went from
+1.3 to 1.57 um, which shifts every corner by about the same amount.
 
 The figures are dac_symbol_asymmetry from the dac bench on the schematic (`--samples 0`). The off
 switch's leakage is its mid-symbol current as a share of its tail, worst clock, which the bench
 now prints as off_leakage_pct.
 
-| Corner | VL from VDDA | Re-balanced | Margin | Off switch leakage |
-|---|---|---|---|---|
-| tt | 0.0715% | 0.0699% | 0.030% | 0.0001% |
-| ss | 0.0692% | 0.0738% | 0.026% | 0.0004% |
-| ff | 0.0924% | 0.0573% | 0.043% | 0.037% |
-| ff, VDDA 1.89 V, VDDD 1.71 V | 0.1025% | 0.0633% | 0.037% | 0.037% |
-| ff, VDDA 1.71 V, VDDD 1.89 V | 0.1091% | 0.0725% | 0.028% | 0.0086% |
-| ff_hot_vddd_low | not run | 0.0537% | 0.046% | 0.039% |
-| ff_hot_vdda_low | not run | 0.0553% | 0.045% | 0.0090% |
-| ff_hot_rc_high | 0.0858% | 0.0633% | 0.037% | 0.0095% |
-| ss_cold_rc_low | 0.1041% | 0.1214% | misses by 0.021% | 0.0003% |
+| Corner | Original | VL from VDDA | Re-balanced | Margin | Off switch leakage, original | Off switch leakage, re-balanced |
+|---|---|---|---|---|---|---|
+| tt | 0.0714% | 0.0715% | 0.0699% | 0.030% | 0.0001% | 0.0001% |
+| ss | 0.0710% | 0.0692% | 0.0738% | 0.026% | 0.0004% | 0.0004% |
+| ff | 0.0925% | 0.0924% | 0.0573% | 0.043% | 0.037% | 0.037% |
+| ff, VDDA 1.89 V, VDDD 1.71 V | 0.0909% | 0.1025% | 0.0633% | 0.037% | 0.0007% | 0.037% |
+| ff, VDDA 1.71 V, VDDD 1.89 V | 0.1531% | 0.1091% | 0.0725% | 0.028% | 0.413% | 0.0086% |
+| ff_hot_vddd_low | not run | not run | 0.0537% | 0.046% | not run | 0.039% |
+| ff_hot_vdda_low | not run | not run | 0.0553% | 0.045% | not run | 0.0090% |
+| ff_hot_rc_high | 0.0854% | 0.0858% | 0.0633% | 0.037% | 0.0093% | 0.0095% |
+| ss_cold_rc_low | 0.1058% | 0.1041% | 0.1214% | misses by 0.021% | 0.0004% | 0.0003% |
 
-In the original design the off switch's leakage read 0.413% of its tail with VDDA low and 0.0007%
-with VDDD low. It now depends on the process corner alone, as at equal supplies.
+The off switch's leakage now depends on the process corner alone, as at equal supplies.
 
-The crossing ss_cold_rc_low still misses, and the re-balance moved it from 0.104% to 0.121%. The
+The 30-sample mismatch run at tt on the re-balanced latch read 0.068% to 0.210% of a symbol, with
+23 samples over 0.1%, so dac_symbol_asymmetry_mismatch stays open as before.
+
+The crossing ss_cold_rc_low still misses, and the re-balance moved it from 0.106% to 0.121%. The
 QB balance capacitor XC1 is a MIM, which follows the capacitor corner, while the load on Q is
 gate capacitance. A scratch variant with a dummy inverter the size of the flip-flop's XI3 in place
 of XC1 read ss and ss_cold_rc_low within 0.001% of each other at 0 V, but put ss 0.09% above tt,
