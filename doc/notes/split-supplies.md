@@ -48,8 +48,18 @@ l = 0.15 devices. A scratch copy with those devices at l = 0.5, simulated from s
 0.0017 uA on VDDA and 0.095 uA in total with VDDD low, and 0.0011 uA and 0.131 uA with VDDA low.
 Without that edit the schematics read 2.052 uA on VDDA, against 2.051 uA with the resonator
 extracted.
-Until the resonator's change lands, powerdown_current and pd_analog miss at VDDA 1.89 V and
-VDDD 1.71 V.
+
+Those devices are now l = 0.5 in the drawn resonator and the Q cell
+(doc/notes/resonator-split-supply-inputs.md). With the resonator redrawn and extracted, the same
+bench reads:
+
+| VDDA / VDDD | powerdown_current | pd_analog (VDDA) | VDDD | pd_clock_path | pd_sequencer |
+|---|---|---|---|---|---|
+| 1.89 / 1.71 V | 0.0952 | 0.0015 | 0.0937 | 0.0050 | 0.0024 |
+| 1.71 / 1.89 V | 0.1309 | 0.0009 | 0.1299 | 0.0046 | 0.0031 |
+
+Both splits now keep the power-down current under a tenth of its 2 uA limit, and the VDDA line
+under 0.002 uA against 0.5 uA.
 
 ## DAC edge balance
 
