@@ -8,7 +8,9 @@ that now covers it. A case found later in a second reading of the plan follows t
 (S1). The review of the first cut (C1 to C13) read its netlists, benches, notes and one clean-clone
 CI run, and its findings follow in a second table. The review of the signed-off design (D1 to D8)
 read the design as the radio runs it, after a wake-up, over temperature, at the node swing and in
-the 200 kHz channel, and its findings follow in a third table.
+the 200 kHz channel, and its findings follow in a third table. The review of the radio-state
+repairs (F1 to F7) and one finding of the review of the layout and assembly plan (G5) follow in a
+fourth.
 
 .. list-table::
    :header-rows: 1
@@ -352,3 +354,117 @@ Review of the signed-off design
      - The README gives its area (266 by 621 um after the bank gates were added). A compact
        floorplan comes with the next drawn blocks, when the macro is assembled.
      - doc/resonator_layout.png and the README
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - medium
+     - VDDA and VDDD may differ by 0.18 V, but no bench ran them apart. With VDDA 1.89 V and
+       VDDD 1.71 V at ff, 85 C, PMOS devices on VDDA with VDDD-level gates kept 0.18 V of gate
+       drive in power-down (the DAC's VH string 0.226 uA, the bias block 1.08 uA), and with VDDA
+       1.71 V and VDDD 1.89 V the DAC's off switch leaked 0.42% of its tail, because VH came
+       from VDDA and VL from VDDD.
+     - Every first VDDA stage on PD, SHORT, FTRIM or QTRIM has an input PMOS of l = 0.5 um (G5).
+       VL now hangs from VDDA like VH, and the DAC's edge latch was re-balanced for it. The pd
+       bench runs with QTRIM = 15. At ff, 85 C it reads 0.095 uA in total and 0.0015 uA on VDDA
+       with VDDD low, and 0.131 uA and 0.0009 uA with VDDA low (3.28 and 0.16 uA before). The
+       off switch leaks 0.009% of its tail with VDDA low, against 0.41% before
+       (doc/notes/split-supplies.md). The datasheet states that the supplies may differ.
+     - pd and dac benches at the crossings ff_hot_vddd_low and ff_hot_vdda_low (make crossings)
+       and by `signoff sim ... pd --corner ff --at vddd=1.71`; rows powerdown_current, pd_analog
+       and dac_symbol_asymmetry
+   * - F2
+     - medium
+     - After SHORT falls an off bank plate follows the node swing below VSS at each trough and
+       its off switch conducts, so over milliseconds the plate is pumped to about +0.16 V at
+       85 C, which moves f0 by about +0.10%. The trim bench's 2.7 us ringing cannot see it.
+     - A long transient of one bank unit with the 0 dBFS swing shows the pump: +163.8 mV at tt,
+       85 C and +160.3 mV at ff, 85 C after 3 ms. The first fix, the bank switches' sources on
+       a quiet line of 0.34 to 0.37 V, was built and dropped, because an off switch rectifies
+       the swing wherever its source sits and the ac run then saw the plates at 0.05 to 0.11 V
+       while the running macro opened them at the line. The bank stays on VSS, and the trim bench
+       counts the pumped level in f0_after_release from one unit's dc current over a cycle of
+       the swing (within 1.1 mV of the long transients at 85 C). The worst f0 after a release is
+       +0.797% at tt, 85 C and +0.824% at the crossing ff_hot_rc_high
+       (doc/notes/bank-plate-pumping.md).
+     - trim bench (row f0_after_release, plate_pumped_v and f0_pumped_shift_pct printed) at
+       every corner and temperature
+   * - F3
+     - high
+     - The drift note said that no resistor of the kit has a negative coefficient. res_xhigh_po's
+       body has tc1 = -1.47e-3 in the kit's ngspice library, while the combined models of
+       signoff's header drop it, so a sign-off simulation cannot show a compensation built on it.
+     - The note, D4 and the pending row are corrected. One attempt was made at the 0.03%/C goal:
+       an own check on the kit's library (make degeneration-drift) reads the Gm cell's drift at
+       -0.095%/C with high_po alone and -0.024%/C with 45% of each degeneration branch in
+       xhigh_po, with the chord ratio unmoved and a branch's mismatch sigma from 0.46% to 0.58%
+       by the kit's Pelgrom coefficients. The split is not drawn, because xhigh_po is slow and can
+       settle on a false operating point in the sign-off models that every bench uses, and the
+       layout script does not draw urpm yet (doc/notes/f0-temperature-drift.md).
+     - make degeneration-drift; trim bench (f0_drift_pct_per_c); signoff/pending row
+       f0_temperature_drift
+   * - F4
+     - medium
+     - Row dout_trim passed a code within one step of the ac search's, but one step is 1.4 to
+       1.7% of f0 at low codes, and the check used one noise seed and tone phase for every code
+       and judged one supply.
+     - The model bench runs the bit-stream search eight times, each record with its own seed and
+       tone phase, and row dout_trim holds the worst f0 error that the chosen codes leave over
+       1.71 V, the corner's supply and 1.89 V within 1%. The vertex fit now spans three codes,
+       because five drew it off the quietest code at ss (+0.997%). Every search chose the ac
+       search's code: +0.41%, -0.65% and -0.41% at tt, ss and ff. At ss 8192 clocks a code hold
+       1% and 4096 do not, which the datasheet states (doc/notes/dout-trim-f0-error.md).
+     - model bench (row dout_trim) at every corner; scripts/dout_trim_records.py; test_dout_trim.py
+   * - F5
+     - high
+     - sndr_agreement read +3.43, +4.37 and -5.80 dB at tt, ss and ff on 512 clocks, a sign
+       that changes with the corner, and in the 200 kHz channel the noiseless model was about
+       6.7 dB pessimistic at ss, with the ss compression fit (+2.3% of expansion at 0.5 V, from a
+       dc sweep of one cell with its outputs held) as the lead.
+     - The bench's own tone over 4096 clocks at ff read 32.12 dB on transistors against
+       30.65 dB for the noiseless model in +/-1 MHz and 59.30 against 57.42 dB in the channel, so
+       on a long record they agree within 2 dB. Over its eight 512-clock segments the transistors
+       read 3.1 dB below the model on average, the bench's own segment being the model's best,
+       with the transistors' extra noise 0.33 to 0.9 MHz from f0 (doc/notes/ff-sndr-agreement.md).
+       The model's Gm curve is now measured as the loop drives the cells, with the outputs
+       swinging, the common-mode loop free, the input at its node's common mode and the ratio
+       held past the data. The input common mode, not the output swing, moved the curve, and the
+       ss channel gap fell by about 2 dB, not closed (doc/notes/model-compression.md). A ringing
+       check shows the transistors' f0 falling with amplitude about twice as fast as the
+       model's at tt and ff, which is the next lead.
+     - modulator bench (row sndr_agreement, in signoff/pending); make channel at ss and ff with
+       scripts/record_agreement.py; scripts/ringing_amplitude.py
+   * - F6
+     - low
+     - No row guarded the DAC switches' saturation, the premise of D2.
+     - The headroom bench sweeps each steering switch on, with its gate at VH and its drain at the
+       0 dBFS node trough. The switches keep 193 to 219 mV over VDSAT at every corner and
+       crossing, against 6.2 to 43.6 mV for the tightest device of the tree.
+     - headroom bench (row headroom) at every corner; make crossings
+   * - F7
+     - correction
+     - D2 credited the tone's image about f0 to the DAC's node-dependent charge, but it belongs to
+       the one-bit fs/4 loop, and the datasheet stated neither the image nor the third
+       harmonic's alias at f0 - 3d.
+     - make channel was run on the design after the bank and DAC changes. The image reads
+       -75.0 dBc at ss and -89.4 dBc at ff on transistors, under the channel's noise, and the
+       third harmonic's alias -49.8 and -58.3 dBc. The datasheet states both with their runs, and
+       that the alias falls inside the channel for a tone within 33 kHz of f0.
+     - make channel (sweeps/channel.toml at ss and ff); datasheet, section In the channel
+   * - G5
+     - medium
+     - The split-supply repair as first planned left each PD inverter a PMOS on VDDA with a
+       VDDD-level gate: the resonator's XM1 and the Q cell's code inverters alone added about
+       1.0 uA at the split, and QTRIM = 15 another 1.5 uA.
+     - The resonator's PD inverter, its bank NOR's FTRIM inputs and the Q cell's code inverters are
+       l = 0.5 devices, and the resonator is redrawn (DRC clean, LVS matched). The resonator alone
+       in power-down at ff, 85 C, QTRIM = 15, FTRIM = 63 fell from 2051 nA to 0.81 nA on VDDA
+       with VDDD low (doc/notes/resonator-split-supply-inputs.md).
+     - pd bench with QTRIM = 15 at both splits; signoff/resonator.toml (DRC, LVS, trimmed f0)
