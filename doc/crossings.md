@@ -43,6 +43,33 @@ The headroom at ff_hot_rc_high is now limited by the Gm cells' own cascode on VB
 cascodes keep 36 mV. The DAC's balance moves with the capacitor corner and misses at
 ss_cold_rc_low, which stands in `signoff/pending`. The other benches were not run again.
 
+## Split supplies
+
+VDDA and VDDD may differ by 0.18 V either way, so two more crossings run the fast corner at 85 C
+with passives nominal and the supplies apart: ff_hot_vddd_low (VDDA 1.89 V, VDDD 1.71 V) and
+ff_hot_vdda_low (VDDA 1.71 V, VDDD 1.89 V). The trim rows run only at the two crossings above,
+because the split moves nothing that the trim search cannot see at its own supply range. The
+figures come from `signoff sim` of each bench, with the resonator extracted:
+
+| Row | Limit | ff_hot_vddd_low | ff_hot_vdda_low |
+|---|---|---|---|
+| powerdown_current (pd, QTRIM = 15) | at most 2 uA | 0.095 uA | 0.131 uA |
+| pd_analog (pd, VDDA alone) | at most 0.5 uA | 0.0015 uA | 0.0009 uA |
+| dac_symbol_asymmetry (dac) | at most 0.1% | 0.054% | 0.055% |
+| Off switch leakage over its tail (dac) | | 0.039% | 0.009% |
+
+The power-down figures were run as `signoff sim signoff/kaybandpass.toml pd --corner ff --at
+vddd=1.71` and `--at vdd=1.71 --at vddd=1.89`, which differ from the crossings only in the
+passives' corner (low there, nominal here). Before the first VDDA stage on every VDDD-level input
+was given a long PMOS, the first case read 3.28 uA (doc/notes/split-supplies.md,
+doc/notes/resonator-split-supply-inputs.md).
+
+After the edge latch was re-balanced for VL taken from VDDA, the headroom bench also sweeps the
+DAC's steering switches, and dac_symbol_asymmetry reads 0.121% at ss_cold_rc_low (0.106% before),
+which stands in `signoff/pending`. At ff_hot_rc_high headroom reads 6.2 mV (the Gm cells'
+cascode) with the switches at 193 mV, f0 after a release with the pumped bank plates counted reads
++0.824%, and symbol_third reads 0.41 (0.58 at ss_cold_rc_low), still from the mid trim codes.
+
 ## What failed and what was mended
 
 The first run, with 35 fixed units a node, put f0 at ff_hot_rc_high 1.29% low even at FTRIM = 0,
