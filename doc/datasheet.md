@@ -40,6 +40,7 @@ amplitude 1.
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
 | VDDA, VDDD | 1.71 | 1.80 | 1.89 | V |
+| VDDA - VDDD | -0.18 | 0 | +0.18 | V |
 | Temperature | -40 | 27 | 85 | C |
 | CLK frequency | | 42.8 | | MHz |
 | CLK edges (10% to 90%) | | 0.2 | | ns |
@@ -47,6 +48,13 @@ amplitude 1.
 | Input common mode | | 1.0 | | V |
 | Input source resistance, each side | | 200 | | ohm |
 | DOUT load | | 50 fF and one sky130_fd_sc_hd__dfxtp_1 | | |
+
+The two supplies need not be equal or sequenced together. Each may sit anywhere in its range while
+the other does too. Every stage on VDDA that takes a VDDD-level input (PD, SHORT, FTRIM, QTRIM) has
+an input PMOS of 0.5 um length, and the DAC takes both of its switch gate levels from VDDA, so with
+the supplies 0.18 V apart either way at ff and 85 C the power-down current stays at 0.095 uA
+(VDDD low) and 0.131 uA (VDDA low), and the DAC's off switch leaks at most 0.04% of its tail
+(pd and dac benches, doc/notes/split-supplies.md).
 
 ## Electrical characteristics
 
@@ -214,8 +222,11 @@ PD high blocks CLK ahead of every clock node, turns off the bias tree, the Gm ce
 opens IBIAS, resets the comparator's latch and the sequencer, and holds DOUT low. While SHORT is
 high every FTRIM bank unit is switched on, whatever the code, so the bank's bottom plates stay at
 VSS while the nodes rise to their common mode. The units that the code leaves off open at clock
-56, and f0 after the release is the f0 that the ac trim measured (row f0_after_release). Clock n is the
-n-th rising CLK edge after PD falls. If you release PD at a falling CLK edge, clock n comes
+56, and f0 after the release is the f0 that the ac trim measured. Over the first milliseconds of
+signal the node swing then pumps each off plate up by up to about 0.17 V at 85 C (less when cold),
+which raises f0 by up to 0.2% at low codes. The trim bench counts that pumped level in f0 after a
+release (row f0_after_release), so the figures in this datasheet hold in steady use
+(doc/notes/bank-plate-pumping.md). Clock n is the n-th rising CLK edge after PD falls. If you release PD at a falling CLK edge, clock n comes
 (n - 1/2) clocks later.
 
 | Event | Clock | Time after PD falls |
