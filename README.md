@@ -119,7 +119,8 @@ Longer runs are make targets outside CI, and their results are recorded in `doc/
 | `make level-sweep` | SNDR against input level on the model at ss | `doc/sndr_level_ss.png`, the datasheet |
 | `make low-level` | whole circuit and model at -40 dBFS at tt | the datasheet |
 | `make excess-delay` | what equal DAC weights cost under the loop's excess delay, on the model | `doc/notes/dac-weights-excess-delay.md` |
-| `make channel` | whole circuit at ss for 4096 clocks after VALID, judged in the 200 kHz channel against the model with and without its noise term | the datasheet |
+| `make channel` | whole circuit at ss and ff for 4096 clocks after VALID, judged in the 200 kHz channel and in +/-1 MHz against the model, with its eight 512-clock segments | the datasheet, `doc/notes/ff-sndr-agreement.md` |
+| `make degeneration-drift` | the Gm cell's drift with part of its degeneration in res_xhigh_po, on the kit's own ngspice library | `doc/notes/f0-temperature-drift.md` |
 | `make dout-study` | what the bit stream shows of f0 and Q, on the ideal loop model | `doc/notes/dout-trim.md` |
 | `make flow` | the sequencer through the stock OpenROAD flow | `build/flow` |
 
