@@ -7,7 +7,7 @@ import time
 import numpy as np
 
 import dac as dac_bench
-from trimming import ROOT
+from trimming import FTRIM_BITS, LOADED_CELLS, QTRIM_BITS, ROOT, bits
 from kaybandpass import dac, model, parameters, raw
 
 # ac span of the node fit around the resonance
@@ -26,6 +26,13 @@ SWING_OUTPUT_STEP_V = 0.2
 SWING_AMPLITUDES_V = np.linspace(0.02, COMPRESSION_LIMIT_V, 30)
 
 CLOCK_LEAD_CLOCKS = 6
+
+# node capacitance over the loop's swing, from the loaded resonator driven in quadrature
+SWING_CAPACITANCE_V = (0.05, 0.2, 0.35, 0.5, 0.6)
+SWING_CAPACITANCE_ORDER = 2
+DRIVE_PERIODS = 6
+READ_PERIODS = 3
+DRIVE_STEP_S = 0.5e-9
 
 
 def run_deck(conditions, name, lines):
@@ -150,9 +157,13 @@ def swing_deck(conditions, input_cm_v, table):
 def swing_ratios(conditions, name, input_cm_v):
     """Loop chord ratios of one Gm cell with its input at input_cm_v, outputs swinging and the common-mode loop active."""
     run_deck(conditions, name, swing_deck(conditions, input_cm_v, f"{name}.txt"))
-    table = conditions.folder / f"{name}.txt"
+    return read_swing_ratios(conditions.folder / f"{name}.txt")
+
+
+def read_swing_ratios(table):
+    """Loop chord ratios from the current table that a swing deck wrote."""
     if not table.exists():
-        raise SystemExit(f"{name} deck wrote no curve")
+        raise SystemExit(f"{table.stem} deck wrote no curve")
     data = np.loadtxt(table)
     limit = COMPRESSION_LIMIT_V
     volts_in = np.round(np.arange(-limit, limit + SWING_INPUT_STEP_V / 2, SWING_INPUT_STEP_V), 9)
@@ -177,7 +188,81 @@ def swing_compression(conditions, resonator):
     ratios = (ratios_ab + ratios_ba) / 2
     coefficients, error = parameters.fit_loop_compression(SWING_AMPLITUDES_V, ratios, COMPRESSION_ORDER)
     at_half = [float(np.interp(0.5, SWING_AMPLITUDES_V, values)) for values in (ratios_ab, ratios_ba, ratios)]
-    return coefficients, error, (node_a_cm, node_b_cm), at_half, ratios
+    return coefficients, error, (node_a_cm, node_b_cm), at_half, (ratios_ab, ratios_ba, ratios)
+
+
+def swing_capacitance_deck(conditions, codes, frequency_hz, amplitudes):
+    """The loaded resonator with floating sources across both node pairs, one run for each amplitude pair."""
+    ftrim, qtrim = codes
+    stop = DRIVE_PERIODS / frequency_hz
+    lines = [
+        "* loaded resonator driven at the node swing",
+        f'.include "{conditions.header}"',
+        f'.include "{conditions.netlist}"',
+        *[f'.include "{ROOT}/cells/{cell}.spice"' for cell in LOADED_CELLS],
+        f'.include "{ROOT}/benches/loaded_resonator.spice"',
+        f"Vdrive_a AP AN dc 0 sin(0 0.1 {frequency_hz:.9g} 0 0 90)",
+        f"Vdrive_b BP BN dc 0 sin(0 0.1 {frequency_hz:.9g} 0 0 0)",
+        ".save v(ap) v(an) v(bp) v(bn) i(vdrive_a) i(vdrive_b)",
+        ".control",
+        "set num_threads=1",
+
+        # Hold the circuit powered up from the start, with the resonator at its codes
+        "alter @iref[pulse] = [ 10u 10u 0 1n 1n 1 2 ]",
+        "alter @vpd[pulse] = [ 0 0 0 1n 1n 1 2 ]",
+        "alter @vshort[pulse] = [ 0 0 0 1n 1n 1 2 ]",
+        "alter @vinp[pulse] = [ 1 1 0 1n 1n 1 2 ]",
+        "alter @vinn[pulse] = [ 1 1 0 1n 1n 1 2 ]",
+        *[f"alter vftrim{bit} = {value * conditions.vdd:g}" for bit, value in enumerate(bits(ftrim, FTRIM_BITS))],
+        *[f"alter vqtrim{bit} = {value * conditions.vdd:g}" for bit, value in enumerate(bits(qtrim, QTRIM_BITS))],
+    ]
+    for index, (amplitude_a, amplitude_b) in enumerate(amplitudes):
+        lines += [
+            f"alter @vdrive_a[sin] = [ 0 {amplitude_a:.6g} {frequency_hz:.9g} 0 0 90 ]",
+            f"alter @vdrive_b[sin] = [ 0 {amplitude_b:.6g} {frequency_hz:.9g} 0 0 0 ]",
+            f"tran {DRIVE_STEP_S:g} {stop:.6e} 0 {DRIVE_STEP_S:g}",
+            f"write swing_capacitance_{index}.raw",
+            "destroy all",
+        ]
+    return lines + [".endc", ".end"]
+
+
+def swing_capacitance(conditions, codes, fit, ratios_ab, ratios_ba):
+    """Each node's capacitance against its own swing, as the loop's quadrature drives the loaded resonator.
+
+    Node A is driven with a cos wt and node B with b sin wt at the fitted f0, in the ratio of free
+    ringing. The current that each source must supply, less what the model's linear nodes and Gm
+    chord curve would draw, is read as capacitance that follows the swing. It holds the Gm cells'
+    input gate charge and output junctions, which the dc chord curve cannot see.
+    """
+    frequency = fit.f0_hz
+    omega = 2 * np.pi * frequency
+    ratio = np.sqrt(abs(fit.gm_ba_s / fit.capacitance_a_f) / abs(fit.gm_ab_s / fit.capacitance_b_f))
+    amplitudes = [(ratio * volts, volts) for volts in SWING_CAPACITANCE_V]
+    run_deck(conditions, "swing_capacitance", swing_capacitance_deck(conditions, codes, frequency, amplitudes))
+    excess_a, excess_b, driven_a, driven_b = [], [], [], []
+    for index in range(len(amplitudes)):
+        path = conditions.folder / f"swing_capacitance_{index}.raw"
+        data = raw.read_vectors(path, ["time", "v(ap)", "v(an)", "v(bp)", "v(bn)", "i(vdrive_a)", "i(vdrive_b)"])
+        time_s = np.real(data["time"])
+        read = lambda name: parameters.fundamental(time_s, np.real(name), frequency, READ_PERIODS)  # noqa: E731
+        node_a = read(data["v(ap)"] - data["v(an)"])[0]
+        node_b = read(data["v(bp)"] - data["v(bn)"])[1]
+
+        # A source's current into its + node is -i(V)
+        into_a = read(-data["i(vdrive_a)"])
+        into_b = read(-data["i(vdrive_b)"])
+        gyrator_a = fit.gm_ba_s * node_b * np.interp(node_b, SWING_AMPLITUDES_V, ratios_ba)
+        gyrator_b = fit.gm_ab_s * node_a * np.interp(node_a, SWING_AMPLITUDES_V, ratios_ab)
+        excess_a.append((-(into_a[1] + gyrator_a) / (omega * node_a)) / fit.capacitance_a_f - 1)
+        excess_b.append(((into_b[0] + gyrator_b) / (omega * node_b)) / fit.capacitance_b_f - 1)
+        driven_a.append(node_a)
+        driven_b.append(node_b)
+    coefficients_a, error_a = parameters.fit_swing_capacitance(driven_a, excess_a, SWING_CAPACITANCE_ORDER)
+    coefficients_b, error_b = parameters.fit_swing_capacitance(driven_b, excess_b, SWING_CAPACITANCE_ORDER)
+    rise_a = [value - excess_a[0] for value in excess_a]
+    rise_b = [value - excess_b[0] for value in excess_b]
+    return coefficients_a, coefficients_b, max(error_a, error_b), driven_b, rise_a, rise_b
 
 
 def comparator(conditions):
@@ -261,13 +346,19 @@ def loop_parameters(conditions, resonator):
           f"C_B {fit.capacitance_b_f * 1e12:.4f} pF, Gm_in {fit.gm_in_s * 1e6:.2f} uS "
           f"({fit.gm_in_phase_deg:+.2f} deg), fit residual {fit.residual:.2e}, loss shared to hold Q "
           f"{fit.loss_shift_s * 1e6:+.3f} uS a node, gyrator scaled by {fit.coupling_scale:.5f}", flush=True)
-    coefficients, error, common_modes, at_half, ratios = swing_compression(conditions, resonator)
+    coefficients, error, common_modes, at_half, (ratios_ab, ratios_ba, ratios) = swing_compression(conditions,
+                                                                                                    resonator)
     print(f"  compression: node common modes A {common_modes[0]:.4f} V, B {common_modes[1]:.4f} V; chord ratio at "
           f"0.50 V as the loop drives the cell {at_half[0]:.4f} for Gm_AB, {at_half[1]:.4f} for Gm_BA, mean "
           f"{at_half[2]:.4f}; polynomial within {error * 100:.3f}% of the mean from {SWING_AMPLITUDES_V[0]:.2f} to "
           f"{SWING_AMPLITUDES_V[-1]:.2f} V", flush=True)
     print("  loop chord ratio: " + " ".join(f"{volts:.2f} V {ratio:.4f}" for volts, ratio in
                                             zip(SWING_AMPLITUDES_V[4::5], ratios[4::5])), flush=True)
+    swing_a, swing_b, swing_error, driven, rise_a, rise_b = swing_capacitance(conditions, resonator.codes, fit,
+                                                                              ratios_ab, ratios_ba)
+    print("  node capacitance over the swing, rise from the smallest: " + " ".join(
+        f"{volts:.2f} V A {a * 100:+.3f}% B {b * 100:+.3f}%" for volts, a, b in zip(driven[1:], rise_a[1:], rise_b[1:]))
+        + f"; fit within {swing_error * 100:.3f}%", flush=True)
     offset, hysteresis = comparator(conditions)
     print(f"  comparator: offset {offset * 1e3:.3f} mV, hysteresis {hysteresis * 1e3:.3f} mV", flush=True)
     lead = clock_lead(conditions)
@@ -295,6 +386,8 @@ def loop_parameters(conditions, resonator):
         dac_b=outputs["b"],
         clock_lead_s=lead,
         noise_v_per_rthz=noise,
+        swing_capacitance_a=swing_a,
+        swing_capacitance_b=swing_b,
     ).check()
     print(f"  block runs took {time.time() - start:.0f} s", flush=True)
     return result

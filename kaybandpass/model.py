@@ -68,6 +68,8 @@ class Parameters:
     clock_lead_s: float
     noise_v_per_rthz: float
     clock_hz: float = CLOCK_HZ
+    swing_capacitance_a: tuple = ()
+    swing_capacitance_b: tuple = ()
 
     # The resonance that these parameters give
     @property
@@ -131,6 +133,9 @@ class Parameters:
         slope = np.diff(self.chord(np.linspace(0, self.compression_limit_v, 64)))
         if np.any(slope <= 0):
             raise ParameterError("compression curve is not monotonic up to its limit")
+        for node in ("a", "b"):
+            if np.any(self.capacitance_ratio(node, np.linspace(0, self.compression_limit_v, 64)) <= 0):
+                raise ParameterError(f"node {node.upper()} capacitance does not stay positive up to the limit")
         return self
 
     def chord(self, volts):
@@ -146,6 +151,19 @@ class Parameters:
             factor = factor + coefficient * square**order
         return volts * factor
 
+    def capacitance_ratio(self, node, volts):
+        """Node capacitance at a differential node voltage over its small-signal value.
+
+        The capacitance is incremental, i = C(v) dv/dt, and is held at its value at the limit beyond it.
+        """
+        coefficients = self.swing_capacitance_a if node == "a" else self.swing_capacitance_b
+        limited = np.clip(np.asarray(volts, dtype=float), -self.compression_limit_v, self.compression_limit_v)
+        square = limited * limited
+        ratio = np.ones_like(square)
+        for order, coefficient in enumerate(coefficients, start=1):
+            ratio = ratio + coefficient * square**order
+        return ratio
+
     def flat(self):
         values = {}
         for item in fields(self):
@@ -156,6 +174,9 @@ class Parameters:
             elif item.name == "compression":
                 for order, coefficient in enumerate(value, start=1):
                     values[f"compression_{2 * order + 1}"] = float(coefficient)
+            elif item.name.startswith("swing_capacitance"):
+                for order, coefficient in enumerate(value, start=1):
+                    values[f"{item.name}_{2 * order}"] = float(coefficient)
             else:
                 values[item.name] = float(value)
         return values
@@ -170,6 +191,8 @@ class Parameters:
             data["dac_a"] = DacOutput(**data["dac_a"])
             data["dac_b"] = DacOutput(**data["dac_b"])
             data["compression"] = tuple(data["compression"])
+            for node in ("a", "b"):
+                data[f"swing_capacitance_{node}"] = tuple(data.get(f"swing_capacitance_{node}", ()))
             return cls(**data).check()
         except (KeyError, TypeError) as error:
             raise ParameterError(f"parameter file is incomplete: {error}") from error
@@ -184,6 +207,8 @@ def unit_of(name):
         return "S"
     if name.startswith("compression_") and name.rsplit("_", 1)[1].isdigit():
         return "1/V^" + str(int(name.rsplit("_", 1)[1]) - 1)
+    if name.startswith("swing_capacitance_") and name.rsplit("_", 1)[1].isdigit():
+        return "1/V^" + name.rsplit("_", 1)[1]
     for suffix, unit in sorted(UNITS.items(), key=lambda item: -len(item[0])):
         if name.endswith(suffix):
             return unit
@@ -251,10 +276,22 @@ def run(parameters, amplitude_v, frequency_hz, clocks, start_s=0.0, phase_rad=0.
             factor += coefficient * power
         return v * factor
 
+    # Hold each node's capacitance past the same limit
+    limit_square = limit * limit
+    swing_a = tuple(reversed(p.swing_capacitance_a))
+    swing_b = tuple(reversed(p.swing_capacitance_b))
+
+    def capacitance(v, nominal, swing):
+        square = min(v * v, limit_square)
+        factor = 0.0
+        for coefficient in swing:
+            factor = (factor + coefficient) * square
+        return nominal * (1.0 + factor)
+
     def derivative(t, xa, xb, noise, ia, ib):
         vin = amplitude_v * math.sin(omega * t + phase_rad) + noise
-        dxa = (gin * chord(vin) + gba * chord(xb) - ga * xa + ia) / ca
-        dxb = (gab * chord(xa) - gb * xb + ib) / cb
+        dxa = (gin * chord(vin) + gba * chord(xb) - ga * xa + ia) / capacitance(xa, ca, swing_a)
+        dxb = (gab * chord(xa) - gb * xb + ib) / capacitance(xb, cb, swing_b)
         return dxa, dxb
 
     def integrate(t, xa, xb, span, steps, ia, ib, draw_index):
@@ -307,9 +344,9 @@ def run(parameters, amplitude_v, frequency_hz, clocks, start_s=0.0, phase_rad=0.
                 elapsed = instant
             dac = dacs[index]
             if index == 0:
-                xa += dac.residual(pending > 0, xa) / ca
+                xa += dac.residual(pending > 0, xa) / capacitance(xa, ca, swing_a)
             else:
-                xb += dac.residual(pending > 0, xb) / cb
+                xb += dac.residual(pending > 0, xb) / capacitance(xb, cb, swing_b)
             state[index] = pending
             currents[index] = dac.current(pending)
         xa, xb, draw_index = integrate(t + elapsed, xa, xb, period - elapsed, substeps, currents[0], currents[1],
@@ -320,6 +357,66 @@ def run(parameters, amplitude_v, frequency_hz, clocks, start_s=0.0, phase_rad=0.
         if not (math.isfinite(xa) and math.isfinite(xb)):
             raise FloatingPointError(f"loop state not finite at clock {k}")
     return Run(decisions=decisions, node_a_peak_v=peak_a, node_b_peak_v=peak_b)
+
+
+def rest_point(parameters, current_a=0.0, current_b=0.0, iterations=50):
+    """Node voltages at which steady currents into the nodes are balanced, by Newton steps."""
+    p = parameters
+    state = np.array([-current_b / p.gm_ab_s, -current_a / p.gm_ba_s])
+    for _ in range(iterations):
+        node_a, node_b = state
+        residual = np.array([p.gm_ba_s * float(p.chord(node_b)) - p.conductance_a_s * node_a + current_a,
+                             p.gm_ab_s * float(p.chord(node_a)) - p.conductance_b_s * node_b + current_b])
+        delta = 1e-6
+        slope_a = (float(p.chord(node_a + delta)) - float(p.chord(node_a - delta))) / (2 * delta)
+        slope_b = (float(p.chord(node_b + delta)) - float(p.chord(node_b - delta))) / (2 * delta)
+        jacobian = np.array([[-p.conductance_a_s, p.gm_ba_s * slope_b], [p.gm_ab_s * slope_a, -p.conductance_b_s]])
+        step = np.linalg.solve(jacobian, residual)
+        state = state - step
+        if np.max(np.abs(step)) < 1e-12:
+            return state
+    raise ParameterError("node rest point did not converge")
+
+
+def ringing(parameters, start_v, duration_s, current_a=0.0, current_b=0.0, steps_per_clock=32):
+    """Node B of the two nodes ringing freely from start_v about their rest point under steady node currents.
+
+    The node fit is taken at that rest point, so the curves are referred to it: each Gm and each node
+    capacitance keeps its fitted value there, and only the change along the curve is added.
+    """
+    p = parameters
+    step = 1 / (p.clock_hz * steps_per_clock)
+    rest = rest_point(p, current_a, current_b)
+    delta = 1e-6
+    chord_at = [float(p.chord(volts)) for volts in rest]
+    slope_at = [(float(p.chord(volts + delta)) - float(p.chord(volts - delta))) / (2 * delta) for volts in rest]
+    ratio_at = [float(p.capacitance_ratio(node, volts)) for node, volts in zip("ab", rest)]
+
+    def gain(index, change):
+        return (float(p.chord(rest[index] + change)) - chord_at[index]) / slope_at[index]
+
+    def capacitance(index, change):
+        nominal = p.capacitance_a_f if index == 0 else p.capacitance_b_f
+        return nominal * float(p.capacitance_ratio("ab"[index], rest[index] + change)) / ratio_at[index]
+
+    def slope(state):
+        node_a, node_b = state
+        return np.array([(p.gm_ba_s * gain(1, node_b) - p.conductance_a_s * node_a) / capacitance(0, node_a),
+                         (p.gm_ab_s * gain(0, node_a) - p.conductance_b_s * node_b) / capacitance(1, node_b)])
+
+    # Start on node A, a quarter period before node B peaks
+    ratio = math.sqrt(abs(p.gm_ba_s / p.capacitance_a_f) / abs(p.gm_ab_s / p.capacitance_b_f))
+    state = np.array([start_v * ratio, 0.0])
+    count = int(duration_s / step)
+    signal = np.empty(count)
+    for n in range(count):
+        k1 = slope(state)
+        k2 = slope(state + step / 2 * k1)
+        k3 = slope(state + step / 2 * k2)
+        k4 = slope(state + step * k3)
+        state = state + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+        signal[n] = state[1]
+    return step * np.arange(1, count + 1), signal
 
 
 def tone_frequency(record, offset_bins):

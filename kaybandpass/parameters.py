@@ -274,3 +274,49 @@ def describing_ratio(coefficients, amplitude_v):
     amplitude_v = np.asarray(amplitude_v, dtype=float)
     weights = _describing_weights(len(coefficients))
     return 1 + sum(c * w * amplitude_v ** (2 * k) for k, (c, w) in enumerate(zip(coefficients, weights), start=1))
+
+
+def _capacitance_weights(order):
+    """Fundamental of c(v) dv/dt for v = A sin t and c(v) = v^2k, over A^2k times that of a unit capacitance."""
+    return _describing_weights(order) / np.array([2 * k + 1 for k in range(1, order + 1)])
+
+
+def fundamental(time_s, signal, frequency_hz, periods):
+    """Parts of signal along cos and sin of 2 pi f t over the last whole periods of the record."""
+    time_s = np.asarray(time_s, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    stop = time_s[-1]
+    start = stop - periods / frequency_hz
+    if start < time_s[0] or time_s.shape != signal.shape or not np.all(np.isfinite(signal)):
+        raise ParameterError("record is shorter than the periods asked for, or garbled")
+    grid = np.linspace(start, stop, 64 * periods, endpoint=False)
+    values = np.interp(grid, time_s, signal)
+    angle = 2 * np.pi * frequency_hz * grid
+    return 2 * np.mean(values * np.cos(angle)), 2 * np.mean(values * np.sin(angle))
+
+
+def fit_swing_capacitance(amplitude_v, excess, order=2):
+    """Even polynomial c(v) = C (1 + s2 v^2 + ...) whose effective value over a sine matches the measured excess.
+
+    excess[i] is the node's effective capacitance at amplitude_v[i] over its small-signal value, less
+    one. The smallest amplitude is the reference, so only the rise from it is fitted. Returns the
+    coefficients and the largest error of the fitted excess.
+    """
+    amplitude_v = np.asarray(amplitude_v, dtype=float)
+    excess = np.asarray(excess, dtype=float)
+    if amplitude_v.shape != excess.shape or amplitude_v.size < order + 1 or not np.all(np.isfinite(excess)):
+        raise ParameterError("swing capacitance readings are missing or garbled")
+    if np.any(amplitude_v <= 0) or np.any(np.diff(amplitude_v) <= 0):
+        raise ParameterError("swing amplitudes must rise from above zero")
+    basis = np.column_stack([amplitude_v ** (2 * k) for k in range(1, order + 1)]) * _capacitance_weights(order)
+    rise = basis[1:] - basis[0]
+    coefficients, *_ = np.linalg.lstsq(rise, excess[1:] - excess[0], rcond=None)
+    error = float(np.max(np.abs(rise @ coefficients - (excess[1:] - excess[0]))))
+    return tuple(float(value) for value in coefficients), error
+
+
+def effective_capacitance(coefficients, amplitude_v):
+    """Effective capacitance over a sine of amplitude A, over the small-signal value."""
+    amplitude_v = np.asarray(amplitude_v, dtype=float)
+    weights = _capacitance_weights(len(coefficients))
+    return 1 + sum(c * w * amplitude_v ** (2 * k) for k, (c, w) in enumerate(zip(coefficients, weights), start=1))

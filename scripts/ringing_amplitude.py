@@ -69,31 +69,6 @@ def transistor_ringing(run, ftrim, qtrim, kick_v):
     return time[keep], signal[keep]
 
 
-def model_ringing(parameters, start_v):
-    """Node B of the model's two nodes ringing freely from start_v, with no DAC and no input."""
-    p = parameters
-    step = 1 / (p.clock_hz * 32)
-
-    def slope(state):
-        node_a, node_b = state
-        return np.array([(p.gm_ba_s * float(p.chord(node_b)) - p.conductance_a_s * node_a) / p.capacitance_a_f,
-                         (p.gm_ab_s * float(p.chord(node_a)) - p.conductance_b_s * node_b) / p.capacitance_b_f])
-
-    # Start on node A, a quarter period before node B peaks
-    ratio = np.sqrt(abs(p.gm_ba_s / p.capacitance_a_f) / abs(p.gm_ab_s / p.capacitance_b_f))
-    state = np.array([start_v * ratio, 0.0])
-    count = int(RUN_S / step)
-    signal = np.empty(count)
-    for n in range(count):
-        k1 = slope(state)
-        k2 = slope(state + step / 2 * k1)
-        k3 = slope(state + step / 2 * k2)
-        k4 = slope(state + step * k3)
-        state = state + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
-        signal[n] = state[1]
-    return step * np.arange(1, count + 1), signal
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="folder of a model bench run, with parameters.json and code_map.json")
@@ -112,8 +87,9 @@ def main():
     for path in [run / "parameters.json", *arguments.compare]:
         print(f"model from {path}", flush=True)
         parameters = model.Parameters.from_json(path.read_text())
-        columns.append((path.parent.parent.parent.parent.name, frequency_by_amplitude(*model_ringing(parameters,
-                                                                                                       start))))
+        # Hold the DAC on the +1 symbol, as Q is held high on the loaded resonator
+        ringing = model.ringing(parameters, start, RUN_S, parameters.dac_a.plus_a, parameters.dac_b.plus_a)
+        columns.append((path.parent.parent.parent.parent.name, frequency_by_amplitude(*ringing)))
 
     # Read every column at the same amplitudes
     print("node B (V)  " + "  ".join(f"{name[:18]:>18s}" for name, _ in columns) + "   (f0 in MHz)")

@@ -344,3 +344,65 @@ def test_loop_runs_on_past_the_limit():
     first = model.run(base, amplitude, 11e6, 2048).decisions
     second = model.run(short, amplitude, 11e6, 2048).decisions
     assert np.array_equal(first, second)
+
+
+def test_swing_capacitance_fit_recovers_its_polynomial():
+    # c(v) = C (1 + s2 v^2 + s4 v^4) reads C (1 + s2 A^2 / 4 + s4 A^4 / 8) over a sine of amplitude A
+    amplitudes = np.array([0.05, 0.2, 0.35, 0.5, 0.6])
+    excess = 0.002 + 0.04 * amplitudes**2 / 4 + 0.3 * amplitudes**4 / 8
+    coefficients, error = parameters.fit_swing_capacitance(amplitudes, excess)
+    assert coefficients == pytest.approx((0.04, 0.3), abs=1e-9)
+    assert error < 1e-12
+    assert parameters.effective_capacitance(coefficients, 0.5) == pytest.approx(1 + 0.01 * 0.25 + 0.3 * 0.0625 / 8)
+
+
+def test_swing_capacitance_weights_match_a_charge_integral():
+    # Fundamental of c(v) dv/dt along cos t for v = A sin t, by direct sums
+    angle = np.linspace(0, 2 * np.pi, 4096, endpoint=False)
+    volts = 0.5 * np.sin(angle)
+    for coefficients in ((0.1,), (0.0, 0.3), (0.05, 0.2)):
+        ratio = 1 + sum(c * volts ** (2 * k) for k, c in enumerate(coefficients, start=1))
+        current = ratio * 0.5 * np.cos(angle)
+        measured = 2 * np.mean(current * np.cos(angle)) / 0.5
+        assert parameters.effective_capacitance(coefficients, 0.5) == pytest.approx(measured, rel=1e-9)
+
+
+def test_fundamental_reads_an_uneven_record():
+    time_s = np.sort(np.random.default_rng(3).uniform(0, 1e-6, 20000))
+    signal = 0.3 * np.cos(2 * np.pi * 10.7e6 * time_s) - 0.1 * np.sin(2 * np.pi * 10.7e6 * time_s)
+    along = parameters.fundamental(time_s, signal, 10.7e6, 4)
+    assert along == pytest.approx((0.3, -0.1), abs=2e-4)
+    with pytest.raises(model.ParameterError):
+        parameters.fundamental(time_s, signal, 10.7e6, 20)
+
+
+def test_swing_capacitance_lowers_the_ringing_f0():
+    # With linear Gm cells and no loss, a node capacitance of C (1 + s v^2) on node B alone rings at
+    # f0 / sqrt(1 + s A^2 / 4) at node B amplitude A, within the first harmonic's error of about 0.01%
+    base = model.ideal()
+    swing = dataclasses.replace(base, swing_capacitance_b=(0.4,), compression_limit_v=1.0)
+    frequencies = []
+    for values in (base, swing):
+        time_s, node_b = model.ringing(values, 0.5, 2e-6)
+        rising = np.where((node_b[:-1] < 0) & (node_b[1:] >= 0))[0]
+        instants = time_s[rising] - node_b[rising] * (time_s[rising + 1] - time_s[rising]) / (
+            node_b[rising + 1] - node_b[rising])
+        frequencies.append((instants.size - 1) / (instants[-1] - instants[0]))
+        peak = float(np.max(np.abs(node_b)))
+        print(f"ringing at {frequencies[-1] / 1e6:.5f} MHz, node B peak {peak:.4f} V")
+    assert frequencies[0] == pytest.approx(base.f0_hz, rel=1e-5)
+    assert frequencies[1] / frequencies[0] == pytest.approx(1 / math.sqrt(1 + 0.4 * peak**2 / 4), rel=2e-4)
+    assert frequencies[1] / frequencies[0] < 0.99
+
+
+def test_swing_capacitance_names_its_unit_and_reads_from_old_files():
+    values = dataclasses.replace(model.ideal(), swing_capacitance_a=(0.05, 0.25))
+    flat = values.flat()
+    assert flat["swing_capacitance_a_2"] == 0.05 and flat["swing_capacitance_a_4"] == 0.25
+    assert model.unit_of("swing_capacitance_a_4") == "1/V^4"
+    assert model.Parameters.from_json(values.to_json()) == values
+    old = json.loads(model.ideal().to_json())
+    del old["swing_capacitance_a"], old["swing_capacitance_b"]
+    assert model.Parameters.from_json(json.dumps(old)).swing_capacitance_b == ()
+    with pytest.raises(model.ParameterError):
+        dataclasses.replace(model.ideal(), swing_capacitance_b=(-20.0,), compression_limit_v=0.6).check()
