@@ -231,9 +231,13 @@ def swing_capacitance(conditions, codes, fit, ratios_ab, ratios_ba):
     """Each node's capacitance against its own swing, as the loop's quadrature drives the loaded resonator.
 
     Node A is driven with a cos wt and node B with b sin wt at the fitted f0, in the ratio of free
-    ringing. The current that each source must supply, less what the model's linear nodes and Gm
-    chord curve would draw, is read as capacitance that follows the swing. It holds the Gm cells'
-    input gate charge and output junctions, which the dc chord curve cannot see.
+    ringing. The current that each source must supply, less what the node fit and each Gm cell's own
+    loop chord ratio would draw, is read as capacitance that follows the swing. It holds the Gm
+    cells' input gate charge and the channel charge at their outputs, which the dc chord curve
+    cannot see.
+
+    The sources also take the held DAC's steady currents, so the nodes swing about zero as they do
+    in the loop, not about the rest point that the held DAC sets in the ac runs.
     """
     frequency = fit.f0_hz
     omega = 2 * np.pi * frequency
@@ -245,7 +249,10 @@ def swing_capacitance(conditions, codes, fit, ratios_ab, ratios_ba):
         path = conditions.folder / f"swing_capacitance_{index}.raw"
         data = raw.read_vectors(path, ["time", "v(ap)", "v(an)", "v(bp)", "v(bn)", "i(vdrive_a)", "i(vdrive_b)"])
         time_s = np.real(data["time"])
-        read = lambda name: parameters.fundamental(time_s, np.real(name), frequency, READ_PERIODS)  # noqa: E731
+
+        def read(signal):
+            return parameters.fundamental(time_s, np.real(signal), frequency, READ_PERIODS)
+
         node_a = read(data["v(ap)"] - data["v(an)"])[0]
         node_b = read(data["v(bp)"] - data["v(bn)"])[1]
 

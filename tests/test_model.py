@@ -406,3 +406,13 @@ def test_swing_capacitance_names_its_unit_and_reads_from_old_files():
     assert model.Parameters.from_json(json.dumps(old)).swing_capacitance_b == ()
     with pytest.raises(model.ParameterError):
         dataclasses.replace(model.ideal(), swing_capacitance_b=(-20.0,), compression_limit_v=0.6).check()
+
+
+def test_rest_point_balances_the_held_dac():
+    # With linear cells and no loss, 10 uA into each node of a 100 uS gyrator rests at -0.1 V on A and +0.1 V on B
+    rest = model.rest_point(model.ideal(), 10e-6, 10e-6)
+    assert rest == pytest.approx([-0.1, 0.1], rel=1e-9)
+    curved = dataclasses.replace(model.ideal(), compression=(0.1,), compression_limit_v=1.0)
+    node_a, node_b = model.rest_point(curved, 10e-6, 10e-6)
+    assert float(curved.chord(node_b)) == pytest.approx(0.1, rel=1e-9)
+    assert float(curved.chord(node_a)) == pytest.approx(-0.1, rel=1e-9)

@@ -59,7 +59,10 @@ nodes, without DAC or input, from the same height. At ss:
 | 0.20 V | 10.6644 MHz | 10.6658 MHz | 10.6721 MHz |
 
 The loop curve follows the transistors within 0.02% from 0.2 to 0.5 V, while the held-output fit
-put f0 up to 0.48% too high at 0.5 V.
+put f0 up to 0.48% too high at 0.5 V. Note that this check rang the model about zero while the
+transistors ring about the rest point that the held DAC sets. Rung about that point, the loop curve
+alone reads 0.34% high at 0.5 V at ss, and the match shown here came from the offset (see the note
+Node capacitance that follows the swing).
 
 ## Channel SNDR
 
@@ -98,8 +101,9 @@ with amplitude faster than the model's does:
 | ff | 0.50 V | 10.5480 MHz | 10.6246 MHz |
 
 From 0.35 to 0.5 V at ff the transistors lose 0.93% of f0 and the model 0.46%. The Gm cell's
-transfer does not hold the rest, so it must come from another large-signal term on the nodes (the
-Q cell, or capacitance that follows the swing). It is not yet modelled.
+transfer does not hold the rest. It comes from the Gm cells' own capacitance at the node swing,
+which the model now carries as a capacitance on each node (see the note Node capacitance that
+follows the swing).
 
 ## Sign-off figures
 
