@@ -435,10 +435,15 @@ Review of the signed-off design
        with the transistors' extra noise 0.33 to 0.9 MHz from f0 (doc/notes/ff-sndr-agreement.md).
        The model's Gm curve is now measured as the loop drives the cells, with the outputs
        swinging, the common-mode loop free, the input at its node's common mode and the ratio
-       held past the data. The input common mode, not the output swing, moved the curve, and the
-       ss channel gap fell by about 2 dB, not closed (doc/notes/model-compression.md). A ringing
-       check shows the transistors' f0 falling with amplitude about twice as fast as the
-       model's at tt and ff, which is the next lead.
+       held past the data. The input common mode, not the output swing, moved the curve
+       (doc/notes/model-compression.md). A ringing check then showed the transistors' f0 falling
+       with amplitude faster than the model's, and driven runs traced it to the Gm cells' input
+       pairs and outputs, whose capacitance grows by 2 to 3.4 fF over the swing. The model now
+       carries each node's capacitance as a function of its swing, measured by the model bench,
+       and its ringing f0 follows the transistors within 0.1% at every corner
+       (doc/notes/model-swing-capacitance.md). Over 20 tone phases of 4096 clocks the noiseless
+       model then reads 61.79, 59.03 and 64.15 dB in the channel at tt, ss and ff against
+       62.45, 62.16 and 63.91 dB on transistors, so only ss keeps a gap (3.1 dB).
      - modulator bench (row sndr_agreement, in signoff/pending); make channel at ss and ff with
        scripts/record_agreement.py; scripts/ringing_amplitude.py
    * - F6
