@@ -432,7 +432,9 @@ Review of the signed-off design
        30.65 dB for the noiseless model in +/-1 MHz and 59.30 against 57.42 dB in the channel, so
        on a long record they agree within 2 dB. Over its eight 512-clock segments the transistors
        read 3.1 dB below the model on average, the bench's own segment being the model's best,
-       with the transistors' extra noise 0.33 to 0.9 MHz from f0 (doc/notes/ff-sndr-agreement.md).
+       with the transistors' extra noise 0.33 to 0.9 MHz from f0. Scratch runs of the same record
+       with an ideal VH and with an ideal VDDD left that gap at -2.6 and -2.4 dB, so neither is
+       its cause (doc/notes/ff-sndr-agreement.md).
        The model's Gm curve is now measured as the loop drives the cells, with the outputs
        swinging, the common-mode loop free, the input at its node's common mode and the ratio
        held past the data. The input common mode, not the output swing, moved the curve

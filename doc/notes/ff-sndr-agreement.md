@@ -37,10 +37,28 @@ nearly the whole band, because the tone's main lobe takes +/-376 kHz, so a 512-c
 exactly the part of the spectrum where the two differ, while the 4096-clock figure also counts
 the noise close to the tone, where the model is the noisier.
 
+## Ideal VH and ideal VDDD
+
+Two scratch copies of the same design ran the same 4096-clock record at ff, one with an ideal
+buffer carrying VH to the DAC's gate drivers, one with VDDD fed without its 1 ohm source
+resistance. Neither is part of the product. The trim search chose the same codes (FTRIM 43, QTRIM 4):
+
+| Run | +/-1 MHz, 4096 clocks | 200 kHz, 4096 clocks | Mean 512-clock gap to the noiseless model |
+|---|---|---|---|
+| as designed | 32.12 dB | 59.30 dB | -3.11 dB (sigma 2.38 dB) |
+| ideal VH | 30.77 dB | 60.52 dB | -2.58 dB (sigma 2.48 dB) |
+| ideal VDDD | 31.06 dB | 64.42 dB | -2.36 dB (sigma 2.30 dB) |
+
+The first segment, the bench's own record, reads 28.74 dB in all three, and the other segments
+move by about a draw's spread. So neither the DAC's high gate level nor the digital supply's
+impedance makes the 512-clock gap at ff.
+
 ## What it points to
 
 The 512-clock gap at ff is partly the record (the model's clean start) and partly real noise far
 from the tone that the model lacks. A ringing check of the loaded resonator (doc/notes/
 model-compression.md) shows the transistors' f0 falling with the node amplitude about twice as
 fast as the model's at tt and ff, which moves the noise notch with the signal and fits a loop
-that is noisier away from the tone.
+that is noisier away from the tone. The model now carries that term, each node's capacitance
+as a function of its swing (doc/notes/model-swing-capacitance.md), and the modulator bench's
+sndr_agreement is rerun with it in CI.
