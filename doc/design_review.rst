@@ -445,8 +445,10 @@ Review of the signed-off design
        and its ringing f0 follows the transistors within 0.1% at every corner
        (doc/notes/model-swing-capacitance.md). Over 20 tone phases of 4096 clocks the noiseless
        model then reads 61.79, 59.03 and 64.15 dB in the channel at tt, ss and ff against
-       62.45, 62.16 and 63.91 dB on transistors, so only ss keeps a gap (3.1 dB).
-     - modulator bench (row sndr_agreement, in signoff/pending); make channel at ss and ff with
+       62.45, 62.16 and 63.91 dB on transistors, so only ss keeps a gap (3.1 dB). With that model
+       the bench's 512-clock sndr_agreement reads +0.90, +1.05 and -1.86 dB at tt, ss and ff in
+       the clean-clone CI run, inside the 2 dB bound, with ff 0.14 dB from it.
+     - modulator bench (row sndr_agreement); make channel at ss and ff with
        scripts/record_agreement.py; scripts/ringing_amplitude.py
    * - F6
      - low

@@ -60,5 +60,10 @@ from the tone that the model lacks. A ringing check of the loaded resonator (doc
 model-compression.md) shows the transistors' f0 falling with the node amplitude about twice as
 fast as the model's at tt and ff, which moves the noise notch with the signal and fits a loop
 that is noisier away from the tone. The model now carries that term, each node's capacitance
-as a function of its swing (doc/notes/model-swing-capacitance.md), and the modulator bench's
-sndr_agreement is rerun with it in CI.
+as a function of its swing (doc/notes/model-swing-capacitance.md). With it the modulator bench's
+sndr_agreement reads +0.90, +1.05 and -1.86 dB at tt, ss and ff in the clean-clone CI run (model
+30.60 dB against 28.74 dB on transistors at ff, where it read 34.55 dB before), so the row is met,
+but ff lies 0.14 dB inside its 2 dB bound. One 512-clock record is one draw with a sigma of 1.3 to
+1.9 dB over the model's noise seeds, and the mean gap of 2.4 to 3.1 dB on the segments above says
+that ff can still miss on another design change. The remaining difference lies in the noise 0.3 to
+0.9 MHz from f0, which a longer record or a channel comparison weighs less.
