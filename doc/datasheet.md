@@ -272,13 +272,16 @@ The drawn resonator core (`make layout-plot`):
 The rows that are not met stand in `signoff/pending`, which CI prints. For a user of the macro the
 ones that matter are these:
 
-- The two DAC symbols differ by up to 0.213% of a symbol in a 30-sample mismatch run with the node
-  swing (limit 0.1%), and by 0.106% at the crossing of ss, -40 C and 1.71 V with resistors and
+- The two DAC symbols differ by up to 0.210% of a symbol in a 30-sample mismatch run with the node
+  swing (limit 0.1%), and by 0.121% at the crossing of ss, -40 C and 1.71 V with resistors and
   capacitors low.
 - Chord Gm at the 0 dBFS node peak reads 0.9884 at ff (limit 0.99), so compression near 0 dBFS
   is slightly larger than the plan allows at the fast corner.
 - f0 drifts with the supply (up to 2.8%/V) and with temperature (0.068 to 0.086%/C) with the codes
   held, so the codes must be chosen at each corner and temperature.
 - QTRIM cannot be chosen from DOUT, and the DOUT procedure for FTRIM is shown on the model only.
-- The model is held to the transistors in the 200 kHz channel only by one 4096-clock record,
-  whose spread from draw to draw is far wider than 2 dB.
+- The model is held to the transistors in the 200 kHz channel only by single 4096-clock records,
+  whose spread from draw to draw is far wider than 2 dB. Averaged over tone phases the model reads
+  about 3 dB below the transistors at ss, so the binding SNDR figure on the model is the
+  pessimistic one.
+- Every block but the resonator is still simulated from its schematic with estimated wire loads.
