@@ -31,48 +31,51 @@ maximum, with the pins, the trim procedure and the curves.
 
 | Figure | Result | Limit | Bench |
 |---|---|---|---|
-| SNDR in 200 kHz at -3 dBFS, loop model, 65,536 clocks | 55.4 dB at ss (57.4 at tt, 56.9 at ff) | at least 45 dB at ss (stretch 48) | model |
-| FTRIM chosen from the model's bit stream, less the ac search's code | 0 at tt and ff, -1 at ss | within one step | model |
-| Transistors' tone less the model's, same 512 clocks | +0.02 to +0.07 dB | within 0.5 dB | modulator |
-| Transistors' SNDR less the model's, same 512 clocks in +/-1 MHz | +3.43 dB at tt, +4.37 at ss, -5.80 at ff (not met) | within 2 dB | modulator |
-| SNDR in 10.7 MHz +/- 1 MHz, -3 dBFS tone, whole circuit, 512 clocks | 31.5 dB at tt, 30.7 dB at ss, 28.7 dB at ff | at least 18 dB | modulator |
-| Bit-stream tone for a -3 dBFS input | -2.90 dBFS at tt (full scale follows the resistor corner elsewhere) | -3 +/- 0.2 dBFS at tt | modulator |
+| SNDR in 200 kHz at -3 dBFS, loop model, 65,536 clocks | 55.9 dB at ss (57.2 at tt, 56.1 at ff) | at least 45 dB at ss (stretch 48) | model |
+| f0 error left by FTRIM chosen from the model's bit stream, worst of eight searches over 1.71 to 1.89 V | -0.65% to +0.41% | +/- 1% | model |
+| Transistors' tone less the model's, same 512 clocks | +0.04 to +0.06 dB | within 0.5 dB | modulator |
+| Transistors' SNDR less the model's, same 512 clocks in +/-1 MHz | +0.90 dB at tt, +1.05 at ss, -1.86 at ff | within 2 dB | modulator |
+| SNDR in 10.7 MHz +/- 1 MHz, -3 dBFS tone, whole circuit, 512 clocks | 29.2 dB at tt, 31.0 dB at ss, 28.7 dB at ff | at least 18 dB | modulator |
+| Bit-stream tone for a -3 dBFS input | -2.93 dBFS at tt (full scale follows the resistor corner elsewhere) | -3 +/- 0.2 dBFS at tt | modulator |
 | Capacitor release and VALID, whole circuit | clock 56 and clock 64 at every corner | 56 and 64 | modulator |
 | Active supply current, whole circuit | 0.888 mA at tt | at most 2 mA | modulator |
 | f0 error after trim, worst of 1.71 V, the corner's supply and 1.89 V | -0.65% to +0.66% | +/- 1% | trim, 3 corners at -40, 27 and 85 C |
-| f0 error from the ringing after a release from power-down, same codes | -0.65% to +0.69% | +/- 1% | trim |
-| Q after trim, ac and ringing after a release | at least 88.5 (ac) and 87.5 (ringing) | at least 60 | trim |
+| f0 error after a release from power-down, with the bank plates as the node swing pumps them | -0.62% to +0.80% | +/- 1% | trim |
+| Q after trim, ac and ringing after a release | at least 88.3 (ac) and 87.4 (ringing) | at least 60 | trim |
 | f0 drift with temperature, codes held | -0.068 to -0.086 %/C | a goal of 0.03 %/C (not met) | trim |
 | f0 spread before trim | 0.31% sigma/mean, 30 samples | at most 0.6% | resonator |
-| Native Q (QTRIM = 0) | 19.5 to 50.3 | 16 to 60 | resonator |
-| Common-mode loop phase margin | 62.0 degrees at ff, 73.2 at ss | at least 45 degrees | loops |
+| Native Q (QTRIM = 0) | 19.6 to 50.3 | 16 to 60 | resonator |
+| Common-mode loop phase margin | 62.0 degrees at ff, 73.3 at ss | at least 45 degrees | loops |
 | Bias settling after power-down | 0.65 us at ss (0.60 at tt, 0.56 at ff) | at most 1.2 us | wakeup |
-| Power-down current, clock running | 0.36 uA at ff | at most 2 uA | pd |
+| Power-down current, clock running, QTRIM = 15 | 0.131 uA at ff; 0.095 and 0.131 uA with VDDA and VDDD 0.18 V apart either way | at most 2 uA | pd |
 | DAC unit current | 9.96 to 9.98 uA at tt | 10 uA within 1% | headroom |
-| Least VDS - VDSAT over the 0 dBFS node swing | 17.8 mV at ss, 43.6 mV at ff | at least 0 | headroom |
-| DAC symbol charge difference, loads at -0.5, 0 and +0.5 V | 0.071% to 0.092% of a symbol; 0.213% at worst in 30 mismatch samples (not met) | at most 0.1% | dac |
+| Least VDS - VDSAT over the 0 dBFS node swing, DAC steering switches included | 17.8 mV at ss, 43.6 mV at ff | at least 0 | headroom |
+| DAC symbol charge difference, loads at -0.5, 0 and +0.5 V | 0.057% to 0.074% of a symbol; 0.210% at worst in 30 mismatch samples (not met) | at most 0.1% | dac |
 | Chord Gm at the 0 dBFS node peak (0.50 V) | 0.9884 of small-signal at ff (not met), 0.9949 at tt | at least 0.99 | gm_sweep |
 | Current pushed between node A's two loops | 8.5%, 3 sigma of 30 samples | at most 10% | cm_offset |
 | Single DAC symbol at node B, clocks n+2 and n+4 | at least +0.34 V, third-sample ratio 0.67 to 0.92 | sign and shape | symbol |
 | Comparator offset sigma (stretch) | 3.3 mV, 30 samples | at most 5 mV | comparator |
 | Sequencer against its reference model, and its reset test | 0 failures, 0 unknown outputs (RTL and gate netlist) | 0 | logic |
 | Sequencer through the stock OpenROAD flow | 0 violations, slack 0.83 ns (slow) and 0.27 ns (fast) | 0, at least 0 | flow |
-| Drawn resonator alone: DRC, LVS, trimmed f0 | clean, matched, -0.65% to +0.66% | +/- 1% | resonator.toml |
-| SNDR in 200 kHz over 4096 clocks at ss, whole circuit against the model | 58.9 dB against 47.2 dB (model without noise), on the design before the bank and DAC changes; the model spreads from 45.9 to 65.1 dB over tone phases (not settled) | within 2 dB | make channel |
+| Drawn resonator alone: DRC, LVS, trimmed f0 | clean, matched, within +/- 1% at every corner and temperature | +/- 1% | resonator.toml |
+| SNDR in 200 kHz over 4096 clocks, whole circuit against the noiseless model | 59.3 against 50.8 dB at ss and 59.3 against 57.4 dB at ff, before the model's swing terms; the model spreads by 15 dB over tone phases (not settled) | within 2 dB | make channel |
 
 Every figure in the table comes from one `make check` run on a clean clone with an empty HOME,
-as CI runs it, except the last row, which comes from `make channel`. The run took 45 min 44 s of wall time and 295 minutes of CPU on 8 cores and
-ended `SIGNOFF OPEN` for `signoff/kaybandpass.toml` (every failing row is on the pending list, and
-the three planted faults were caught) and `SIGNOFF PASS` for `signoff/resonator.toml`. The model
-takes every parameter from block runs that its own bench makes at the corner, at the codes of its
-own trim search: the resonator's two nodes fitted to ac runs, the Gm cell's compression from a dc
-sweep, the comparator's offset and hysteresis, each DAC output's currents, switching delays and
-transition charge with its slope against the node voltage, the clock taps' skew, and an input
-noise density from .noise, which is an estimate. Each whole-circuit transient of 64 + 512 clocks
-took about 27 minutes of one core on the extracted resonator (transient_s). The spectrum in
-`doc/spectrum_tt.png` was plotted by `scripts/plot_spectrum.py` from the bit stream of the
-modulator bench at tt in that run. The crossings of the supply,
-temperature and passive ranges are in `doc/crossings.md`.
+as CI runs it, except the split-supply power-down figures, which come from `signoff sim` of the pd
+bench at ff (doc/notes/split-supplies.md), and the last row, which comes from `make channel` on
+the design before the split-supply changes. The run took 28 min 24 s of wall time and 146 minutes
+of CPU on 8 cores with nothing else on the machine, and ended `SIGNOFF OPEN` for
+`signoff/kaybandpass.toml` (every failing row is on the pending list, and the three planted faults
+were caught) and `SIGNOFF PASS` for `signoff/resonator.toml`. The model takes every parameter from
+block runs that its own bench makes at the corner, at the codes of its own trim search: the
+resonator's two nodes fitted to ac runs, the Gm cells' transfer as the loop drives them, each
+node's capacitance against its swing, the comparator's offset and hysteresis, each DAC output's
+currents, switching delays and transition charge with its slope against the node voltage, the
+clock taps' skew, and an input noise density from .noise, which is an estimate. Each
+whole-circuit transient of 64 + 512 clocks took 13 to 14 minutes of one core on the extracted
+resonator (transient_s) with the other runs beside it. The spectrum in `doc/spectrum_tt.png` was
+plotted by `scripts/plot_spectrum.py` from the bit stream of the modulator bench at tt (`make
+typical`). The crossings of the supply, temperature and passive ranges are in `doc/crossings.md`.
 
 ![Bit-stream spectrum at tt](doc/spectrum_tt.png)
 

@@ -64,28 +64,27 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, resistors and capacitors hi
 model, from the circuit with the resonator simulated from its extracted layout (extracted), or from
 SPICE netlists alone (schematic). The min and max columns are the least and greatest over the three
 corners unless the row says otherwise. The figures come from the clean-clone CI run recorded in
-the README, and the model's figures at tt and ff from `signoff sim signoff/kaybandpass.toml model
---corner tt` (and ff) on the same design.
+the README, which runs the model at every corner.
 
 | Parameter | Min | Typ (tt) | Max | Unit | Source | Bench |
 |---|---|---|---|---|---|---|
-| SNDR in 200 kHz at -3 dBFS, 65,536 clocks | 55.4 (ss) | 57.4 | 57.4 (tt) | dB | model | model |
-| SNDR in 10.7 MHz +/- 1 MHz at -3 dBFS, 512 clocks | 28.7 (ff) | 31.5 | 31.5 (tt) | dB | extracted | modulator |
-| Bit-stream tone for a 90 mV peak differential input | -3.40 (ss) | -2.90 | -2.22 (ff) | dBFS | extracted | modulator |
-| Circuit's tone less the model's, same 512 clocks | +0.02 (ss) | +0.07 | +0.07 (tt) | dB | extracted and model | modulator |
+| SNDR in 200 kHz at -3 dBFS, 65,536 clocks | 55.9 (ss) | 57.2 | 57.2 (tt) | dB | model | model |
+| SNDR in 10.7 MHz +/- 1 MHz at -3 dBFS, 512 clocks | 28.7 (ff) | 29.2 | 31.0 (ss) | dB | extracted | modulator |
+| Bit-stream tone for a 90 mV peak differential input | -3.39 (ss) | -2.93 | -2.22 (ff) | dBFS | extracted | modulator |
+| Circuit's tone less the model's, same 512 clocks | +0.04 (tt) | +0.04 | +0.06 (ff) | dB | extracted and model | modulator |
 | Full scale (peak differential input for 0 dBFS) | 113.9 (ff) | 122.5 | 128.0 (ss) | mV | model | model |
 | Active supply current, VDDA + VDDD | 0.881 (ff) | 0.888 | 0.904 (ss) | mA | extracted | modulator |
-| Power-down supply current, clock running | | | 0.36 (ff) | uA | extracted | pd |
+| Power-down supply current, clock running, QTRIM = 15 | | | 0.131 (ff) | uA | extracted | pd |
 | f0 after trim, error over 1.71 V to 1.89 V, -40 to 85 C | -0.65 | | +0.66 | % | extracted | trim |
-| f0 after a release from power-down, same codes | -0.65 | | +0.69 | % | extracted | trim |
-| Q after trim (ac) | 88.5 | | | | extracted | trim |
+| f0 after a release from power-down, same codes, bank plates pumped by the node swing | -0.62 | | +0.80 | % | extracted | trim |
+| Q after trim (ac) | 88.3 | | | | extracted | trim |
 | f0 drift with temperature, codes held | -0.086 | -0.076 | -0.068 | %/C | extracted | trim |
 | f0 spread before trim, sigma over mean | | 0.31 | | % | schematic, 30 samples | resonator |
 | Bias settling to 2% after PD falls | | 0.60 | 0.65 (ss) | us | extracted | wakeup |
 | Capacitor release, clock after PD falls | 56 | 56 | 56 | | extracted | modulator |
 | VALID, clock after PD falls | 64 | 64 | 64 | | extracted | modulator |
 | Chord Gm at the 0 dBFS node peak, over small-signal | 0.9884 (ff) | 0.9949 | 1.0233 (ss) | | schematic | gm_sweep |
-| DAC symbol charge difference over the node swing | | 0.071 | 0.092 (ff) | % of a symbol | schematic | dac |
+| DAC symbol charge difference over the node swing | 0.057 (ff) | 0.070 | 0.074 (ss) | % of a symbol | schematic | dac |
 | Comparator offset, sigma | | 3.3 | | mV | schematic, 30 samples | comparator |
 | Input-referred noise density at f0 | 107 (ff) | 112 | 115 (ss) | nV/sqrt(Hz) | extracted, estimate from .noise | model |
 | Loop delay past one clock, comparator edge to DAC switching | 0.29 (ff) | 0.37 | 0.51 (ss) | ns | schematic | model |
@@ -161,7 +160,7 @@ measurements of node B, as `benches/trim.py` does:
 4. Keep whichever of that FTRIM and its two neighbours has the least worst f0 error over 1.71 V,
    your supply and 1.89 V.
 
-With the codes held, f0 still moves by up to 2.8%/V of supply (the trim bench prints
+With the codes held, f0 still moves by up to 3.0%/V of supply (the trim bench prints
 f0_drift_pct_per_v), so trim over the supply range as the search does, not at one supply.
 
 ### Temperature
@@ -277,7 +276,7 @@ ones that matter are these:
   capacitors low.
 - Chord Gm at the 0 dBFS node peak reads 0.9884 at ff (limit 0.99), so compression near 0 dBFS
   is slightly larger than the plan allows at the fast corner.
-- f0 drifts with the supply (up to 2.8%/V) and with temperature (0.068 to 0.086%/C) with the codes
+- f0 drifts with the supply (up to 3.0%/V) and with temperature (0.068 to 0.086%/C) with the codes
   held, so the codes must be chosen at each corner and temperature.
 - QTRIM cannot be chosen from DOUT, and the DOUT procedure for FTRIM is shown on the model only.
 - The model is held to the transistors in the 200 kHz channel only by single 4096-clock records,
