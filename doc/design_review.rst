@@ -427,7 +427,7 @@ Review of the signed-off design
      - sndr_agreement read +3.43, +4.37 and -5.80 dB at tt, ss and ff on 512 clocks, a sign
        that changes with the corner, and in the 200 kHz channel the noiseless model was about
        6.7 dB pessimistic at ss, with the ss compression fit (+2.3% of expansion at 0.5 V, from a
-       dc sweep of one cell with its outputs held) as the lead.
+       dc sweep of one cell with its outputs held) as the first suspect.
      - The bench's own tone over 4096 clocks at ff read 32.12 dB on transistors against
        30.65 dB for the noiseless model in +/-1 MHz and 59.30 against 57.42 dB in the channel, so
        on a long record they agree within 2 dB. Over its eight 512-clock segments the transistors
