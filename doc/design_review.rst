@@ -9,8 +9,8 @@ that now covers it. A case found later in a second reading of the plan follows t
 CI run, and its findings follow in a second table. The review of the signed-off design (D1 to D8)
 read the design as the radio runs it, after a wake-up, over temperature, at the node swing and in
 the 200 kHz channel, and its findings follow in a third table. The review of the radio-state
-repairs (F1 to F7) and one finding of the review of the layout and assembly plan (G5) follow in a
-fourth.
+repairs (F1 to F7), one finding of the review of the layout and assembly plan (G5) and one on the
+datasheet's wake-up statements (H1) follow in a fourth.
 
 .. list-table::
    :header-rows: 1
@@ -477,3 +477,9 @@ Review of the signed-off design
        in power-down at ff, 85 C, QTRIM = 15, FTRIM = 63 fell from 2051 nA to 0.81 nA on VDDA
        with VDDD low (doc/notes/resonator-split-supply-inputs.md).
      - pd bench with QTRIM = 15 at both splits; signoff/resonator.toml (DRC, LVS, trimmed f0)
+   * - H1
+     - low
+     - The datasheet omitted holding PD high at power-up, and counted every CLK rise after PD
+       falls, though the clock generator blocks one shortly after.
+     - Both stated in the datasheet.
+     - No bench, documents only.

@@ -29,11 +29,11 @@ amplitude 1.
 | VINP, VINN | input | IF input, DC coupled, common mode 1.0 V |
 | IBIAS | input | 10 uA reference current into the macro, opened in power-down |
 | CLK | input | 42.8 MHz clock, may keep running in power-down |
-| PD | input | Power-down, active high, asynchronous |
+| PD | input | Power-down, active high, asynchronous. PD is also the sequencer's only reset, so hold it high while VDDA and VDDD come up (see Power-down and wake-up) |
 | FTRIM0 to FTRIM5 | input | Static f0 trim code, FTRIM0 is the least significant bit |
 | QTRIM0 to QTRIM3 | input | Static Q trim code, QTRIM0 is the least significant bit |
 | DOUT | output | Bit stream, 1 when node B is positive, low in power-down |
-| VALID | output | High from the 64th rising CLK edge after PD falls |
+| VALID | output | High from the 64th rising CLK edge after PD falls, or from the 65th when a rising edge comes shortly after PD falls (see Power-down and wake-up) |
 
 ## Operating conditions
 
@@ -49,8 +49,8 @@ amplitude 1.
 | Input source resistance, each side | | 200 | | ohm |
 | DOUT load | | 50 fF and one sky130_fd_sc_hd__dfxtp_1 | | |
 
-The two supplies need not be equal or sequenced together. Each may sit anywhere in its range while
-the other does too. Every stage on VDDA that takes a VDDD-level input (PD, SHORT, FTRIM, QTRIM) has
+The two supplies need not be equal or sequenced together, as long as PD is held high while they come
+up. Each may sit anywhere in its range while the other does too. Every stage on VDDA that takes a VDDD-level input (PD, SHORT, FTRIM, QTRIM) has
 an input PMOS of 0.5 um length, and the DAC takes both of its switch gate levels from VDDA, so with
 the supplies 0.18 V apart either way at ff and 85 C the power-down current stays at 0.095 uA
 (VDDD low) and 0.131 uA (VDDA low), and the DAC's off switch leaks at most 0.04% of its tail
@@ -225,8 +225,22 @@ VSS while the nodes rise to their common mode. The units that the code leaves of
 signal the node swing then pumps each off plate up by up to about 0.17 V at 85 C (less when cold),
 which raises f0 by up to 0.2% at low codes. The trim bench counts that pumped level in f0 after a
 release (row f0_after_release), so the figures in this datasheet hold in steady use
-(doc/notes/bank-plate-pumping.md). Clock n is the n-th rising CLK edge after PD falls. If you release PD at a falling CLK edge, clock n comes
-(n - 1/2) clocks later.
+(doc/notes/bank-plate-pumping.md).
+
+PD is the sequencer's only reset. Hold PD high while VDDA and VDDD come up, and release it only
+when both are within their range. The sequencer's flip-flops power up in any state, so a macro
+powered up with PD low can keep its resonator shorted with VALID high. This happens when the
+counter starts at 56 or more with SHORT's flip-flop set, because the counter then never passes
+count 55 and never releases SHORT, while VALID is already high or rises on its own.
+
+Clock n is the n-th rising CLK edge that the clock generator lets through after PD falls. The
+generator delays its enable through four long-channel inverters, so that a rising edge arriving
+with the release of PD is not cut short, and a rising edge that comes within that delay is
+blocked. A rising edge that comes shortly after PD falls may therefore not be counted, and SHORT
+and VALID then come one clock later (the 57th and 65th rising CLK edges). Releasing PD at a falling
+CLK edge, as the table below assumes, avoids this, and clock n then comes (n - 1/2) clocks after PD
+falls. VALID follows SHORT by 8 clocks in both cases, so watch VALID rather than counting clocks
+from PD.
 
 | Event | Clock | Time after PD falls |
 |---|---|---|
