@@ -50,11 +50,11 @@ amplitude 1.
 | DOUT load | | 50 fF and one sky130_fd_sc_hd__dfxtp_1 | | |
 
 The two supplies need not be equal or sequenced together, as long as PD is held high while they come
-up. Each may sit anywhere in its range while the other does too. Every stage on VDDA that takes a VDDD-level input (PD, SHORT, FTRIM, QTRIM) has
-an input PMOS of 0.5 um length, and the DAC takes both of its switch gate levels from VDDA, so with
-the supplies 0.18 V apart either way at ff and 85 C the power-down current stays at 0.095 uA
-(VDDD low) and 0.131 uA (VDDA low), and the DAC's off switch leaks at most 0.04% of its tail
-(pd and dac benches, doc/notes/split-supplies.md).
+up. Each may sit anywhere in its range while the other does too. Every stage on VDDA that takes a
+VDDD-level input (PD, SHORT, FTRIM, QTRIM) has an input PMOS of 0.5 um length, and the DAC takes
+both of its switch gate levels from VDDA, so with the supplies 0.18 V apart either way at ff and 85
+C the power-down current stays at 0.095 uA (VDDD low) and 0.131 uA (VDDA low), and the DAC's off
+switch leaks at most 0.04% of its tail (pd and dac benches, doc/notes/split-supplies.md).
 
 ## Electrical characteristics
 
@@ -228,10 +228,10 @@ release (row f0_after_release), so the figures in this datasheet hold in steady 
 (doc/notes/bank-plate-pumping.md).
 
 PD is the sequencer's only reset. Hold PD high while VDDA and VDDD come up, and release it only
-when both are within their range. The sequencer's flip-flops power up in any state, so a macro
+when both are within their range. The sequencer's flip-flops power up in any state, and a macro
 powered up with PD low can keep its resonator shorted with VALID high. This happens when the
 counter starts at 56 or more with SHORT's flip-flop set, because the counter then never passes
-count 55 and never releases SHORT, while VALID is already high or rises on its own.
+count 55 and never releases SHORT, while VALID is already high or rises when the count reaches 64.
 
 Clock n is the n-th rising CLK edge that the clock generator lets through after PD falls. The
 generator delays its enable through four long-channel inverters, so that a rising edge arriving
@@ -239,8 +239,8 @@ with the release of PD is not cut short, and a rising edge that comes within tha
 blocked. A rising edge that comes shortly after PD falls may therefore not be counted, and SHORT
 and VALID then come one clock later (the 57th and 65th rising CLK edges). Releasing PD at a falling
 CLK edge, as the table below assumes, avoids this, and clock n then comes (n - 1/2) clocks after PD
-falls. VALID follows SHORT by 8 clocks in both cases, so watch VALID rather than counting clocks
-from PD.
+falls. VALID follows SHORT by 8 clocks in both cases. Watch VALID rather than counting clocks from
+PD.
 
 | Event | Clock | Time after PD falls |
 |---|---|---|
