@@ -9,8 +9,9 @@ that now covers it. A case found later in a second reading of the plan follows t
 CI run, and its findings follow in a second table. The review of the signed-off design (D1 to D8)
 read the design as the radio runs it, after a wake-up, over temperature, at the node swing and in
 the 200 kHz channel, and its findings follow in a third table. The review of the radio-state
-repairs (F1 to F7), one finding of the review of the layout and assembly plan (G5) and one on the
-datasheet's wake-up statements (H1) follow in a fourth.
+repairs (F1 to F7), one finding of the review of the layout and assembly plan (G5), one on the
+datasheet's wake-up statements (H1) and one on the drawn resonator's gate contacts (H2) follow in
+a fourth.
 
 .. list-table::
    :header-rows: 1
@@ -483,3 +484,11 @@ Review of the signed-off design
        falls, though the clock generator blocks one shortly after.
      - Both stated in the datasheet.
      - No bench, documents only.
+   * - H2
+     - medium
+     - The kit's fet PCells draw npc 0.065 to 0.09 um about their poly contacts, under licon.15's
+       0.1 um, in every fet cell of the resonator. The sign-off deck does not run licon.15, so
+       signoff/resonator.toml passed.
+     - layout/resonator.py widens each fet cell's npc to 0.1 um about every poly contact
+       (doc/notes/npc-poly-contact.md).
+     - tests/test_layout_rules.py (the kit's sky130A.lydrc, licon.15); signoff/resonator.toml

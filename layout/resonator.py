@@ -146,8 +146,19 @@ def device_cell(kind, model, w, l, nf=1):
         static.name = "%s_w%s_l%s" % (model.replace("sky130_fd_pr__", ""), str(w).replace(".", "p"), str(l).replace(".", "p"))
         if nf > 1:
             static.name += "_nf%d" % nf
+        if kind != "res":
+            widen_npc(static)
         pcells[key] = static
     return pcells[key]
+
+
+def widen_npc(cell):
+    """Hold npc 0.1 um about every poly contact (licon.15): the fet PCell leaves 0.065 to 0.09 um."""
+    contacts = (db.Region(cell.shapes(LAYER["licon"])) & db.Region(cell.shapes(LAYER["poly"]))).sized(round(0.1 / layout.dbu))
+    grown = (db.Region(cell.shapes(LAYER["npc"])) + contacts).merged()
+    cell.shapes(LAYER["npc"]).clear()
+    for polygon in grown.each():
+        cell.shapes(LAYER["npc"]).insert(polygon.bbox())
 
 
 def place(cell, child, x, y):

@@ -15,7 +15,7 @@ if [ -n "$missing" ]; then
 fi
 
 # Check the tools that come with the machine
-for tool in ngspice yosys iverilog signoff; do
+for tool in ngspice yosys iverilog klayout signoff; do
   command -v "$tool" >/dev/null || { echo "missing tool: $tool"; exit 1; }
 done
 [ -d "${PDK_ROOT:-/nonexistent}/sky130A" ] || { echo "PDK_ROOT does not hold sky130A"; exit 1; }

@@ -145,6 +145,11 @@ The bank switches' gates are driven through a NOR with SHORT, so the whole bank 
 clock 56. Every bench simulates the
 resonator from its extraction. `signoff/resonator.toml` judges the drawn resonator alone (DRC, LVS,
 the trimmed f0 at every corner and temperature, and a planted missing via that LVS must catch).
+The fet PCells' npc is widened to 0.1 um about every gate contact (the kit's licon.15). The
+sign-off deck, sky130A_mr.drc, does not run that rule, so `tests/test_layout_rules.py` runs the
+kit's sky130A.lydrc with its front-end rules on and judges licon.15 alone. That deck also prints
+markers of licon.7, capm.2b, capm.3 and m4.5ab on the resonator, which have not been examined
+(doc/notes/npc-poly-contact.md).
 
 ![Resonator layout](doc/resonator_layout.png)
 
